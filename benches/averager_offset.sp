@@ -1,0 +1,54 @@
+* averager offset in fast and normal mode, and tau
+vsupply vdd 0 {vdd}
+* BIAS OF THE CORNER
+* bias_ref gives about 6.6 nA at slow_cold and 15.5 nA at fast_hot, and the supply tells the corners apart.
+.param ibias_corner = {vdd < 2.4 ? 6.6n : (vdd > 3.0 ? 15.5n : 10n)}
+ibias ibias 0 {ibias_corner}
+vref_src vref 0 0.6
+
+* INPUT
+* 20 mV above vref, then a 5 mV step at the release of fast so that the normal-mode settling
+* gives tau and the final offset from three equally spaced samples.
+vin in 0 pwl(0 0.62 100m 0.62 100.1m 0.625)
+cin in 0 2p
+
+vpd pd_src 0 0
+rpd pd_src pd 10k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 10k
+vrst rst_src 0 pwl(0 {vdd} 20m {vdd} 20.001m 0)
+rrst rst_src rst 10k
+vrstb rstb_src 0 pwl(0 0 20m 0 20.001m {vdd})
+rrstb rstb_src rstb 10k
+vfast fast_src 0 pwl(0 {vdd} 100m {vdd} 100.001m 0)
+rfast fast_src fast 10k
+vfastb fastb_src 0 pwl(0 0 100m 0 100.001m {vdd})
+rfastb fastb_src fastb 10k
+
+xdut vdd 0 in out vref ibias pd pdb rst rstb fast fastb averager
+cload out 0 10p
+
+.control
+set num_threads=1
+save v(out) v(in) i(vsupply)
+tran 1m 2.6 0 5m
+
+meas tran ofs_fast avg v(out) from=90m to=100m
+meas tran idd avg i(vsupply) from=60m to=100m
+meas tran v1 find v(out) at=0.6
+meas tran v2 find v(out) at=1.6
+meas tran v3 find v(out) at=2.6
+let rise1 = v2 - v1
+let rise2 = v3 - v2
+let veq = (v1*v3 - v2*v2)/(v1 + v3 - 2*v2)
+let tau_s = 1/ln(rise1/rise2)
+let offset_fast_mv = 1000*(ofs_fast - 0.62)
+let offset_slow_mv = 1000*(veq - 0.625)
+let idd_na = -1e9*idd
+print v1 v2 v3
+echo "averager_offset_fast_mv = $&offset_fast_mv"
+echo "averager_offset_slow_mv = $&offset_slow_mv"
+echo "averager_tau_s = $&tau_s"
+echo "averager_idd_na = $&idd_na"
+.endc
+.end

@@ -1,0 +1,14 @@
+* band corners at the filter output, in run mode
+.include benches/host.spice
+.param asleep = 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.bp)
+ac dec 40 0.02 500
+let magnitude = abs(v(xdut.bp))
+wrdata band.dat magnitude
+.endc
+.end

@@ -1,0 +1,30 @@
+* whole channel at 0.1 and 0.95 mVp, 10 Hz: averaged output 25 s after release against 2/pi of the filter amplitude
+.include benches/host.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.bp) v(out)
+tran 1m 25.03 0 1m
+let bp = v(xdut.bp)
+let out = v(out)
+wrdata zero.dat bp out
+
+alterparam amp = 0.1m
+reset
+save v(xdut.bp) v(out)
+tran 1m 25.03 0 1m
+let bp = v(xdut.bp)
+let out = v(out)
+wrdata 0p1.dat bp out
+
+alterparam amp = 0.95m
+reset
+save v(xdut.bp) v(out)
+tran 1m 25.03 0 1m
+let bp = v(xdut.bp)
+let out = v(out)
+wrdata 0p95.dat bp out
+.endc
+.end

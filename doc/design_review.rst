@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design by reading the requirements and the plan only, working concrete
+cases by hand from the kit's model files. A second reading of the plan added cases 10 to 12. Each
+finding below names the failing case, its severity, the fix taken into the design and the test or run
+that covers it. Status gives the latest figure and whether the finding is closed or still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Coupling-node leakage at 70 C shifts the rectifier input by 5 to 12 mV (fast_hot, 0.1 mVp)
+     - blocker
+     - No reverse-biased junction on the coupling node; isolated p-well rst switch and pseudo-resistor at vref
+     - ``rectifier_coupling`` block bench at fast_hot; ``average_0p1`` and ``wakeup_average`` at fast_hot
+     - STATUS_1
+   * - 2
+     - Averager leakage against picoampere branches drifts out by 5 to 6 mV (fast_hot, no input)
+     - major
+     - Cavg 150 pF with 30 pS; divided branches in PMOS; precharge switch as a T whose junction sees out
+     - ``averager_offset`` block bench at fast_hot in both modes; ``wakeup_average`` at fast_hot
+     - STATUS_2
+   * - 3
+     - Preamp unstable in unity feedback during precharge
+     - blocker
+     - 10 to 20 kHz gain-bandwidth in run; the second stage is boosted during rst
+     - ``stability`` bench, ``preamp_pm_deg`` (worse of run and precharge)
+     - STATUS_3
+   * - 4
+     - Systematic rectifier offset left out of the mismatch budget
+     - major
+     - Systematic offset of 0.1 mV or less; about 3000 um2 per input device
+     - ``rectifier_dc`` block bench at each corner; ``average_0p1_mismatch`` (model)
+     - STATUS_4
+   * - 5
+     - Preamp DC error at 70 C breaks THD
+     - major
+     - Isolated p-well rst switch; pseudo-resistor wells on out
+     - ``preamp_dc70`` block bench; ``thd_2v0`` after the preamp DC has settled
+     - STATUS_5
+   * - 6
+     - vcm noise and settling at the preamp input
+     - blocker
+     - vcm reaches the preamp through a 20 pF pseudo-resistor low-pass, bypassed during rst; capacitor nodes precharge from vref
+     - ``input_noise`` with bias_ref in the ``.noise`` run; ``wakeup_filter`` at slow_cold
+     - STATUS_6
+   * - 7
+     - Start-up fights the power-down clamps
+     - blocker
+     - pd opens the start-up injector and its sense branch
+     - ``powerdown_current`` at fast_hot; ``reference_startup`` from pd release
+     - STATUS_7
+   * - 8
+     - gmin of 1e-15 moves the coupling node by 0.6 mV
+     - major
+     - gmin 1e-17 and abstol 1e-16 on every bench; zero-bias junctions on high-impedance nodes
+     - Recorded run of ``channel`` at typical with gmin and abstol ten times lower
+     - STATUS_8
+   * - 9
+     - Class-B crossover needs 70 dB of amplifier gain
+     - minor
+     - Rectifier amplifier gain of 70 dB or more
+     - ``rectifier_dc`` block bench prints the dead zone at each corner
+     - STATUS_9
+   * - 10
+     - The filter's own offset steps onto the coupling node at release and decays for minutes
+     - major
+     - Coupling pseudo-resistor biased for a time constant of 2 to 5 s with Cc at every corner
+     - ``rectifier_coupling`` block bench prints the time constant at each corner
+     - STATUS_10
+   * - 11
+     - Release during motion leaves up to 105 mV of DC on the preamp output
+     - major
+     - Feedback pseudo-resistor biased for a time constant of 1 to 3 s with Cf at every corner
+     - ``preamp_ac`` block bench prints the time constant; ``thd`` releases with the signal present
+     - STATUS_11
+   * - 12
+     - Untrimmed offset can take out below vref, outside the range given to the ADC
+     - major
+     - A fixed pedestal current into Rout holds zero-input out about 10 mV above vref
+     - ``rectifier_dc`` prints the pedestal; ``channel`` prints the zero-input level at each corner
+     - STATUS_12

@@ -1,0 +1,107 @@
+"""Figures taken from ngspice waveforms: tone amplitude, THD, averaged-output error, band edges."""
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that can't give the figure asked of it."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no vector names on the first line")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise MeasureError(f"{path}: expected {len(names)} columns of data")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def resample(time, value, start, stop, points):
+    """Evenly spaced samples of a waveform over [start, stop)."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def whole_cycles(time, value, frequency, cycles, end=None, points_per_cycle=200):
+    """The last whole cycles of a tone before end (default: the end of the run), evenly resampled."""
+    stop = time[-1] if end is None else end
+    return resample(time, value, stop - cycles / frequency, stop, cycles * points_per_cycle)
+
+
+def tone_amplitude(time, value, frequency, cycles, end=None):
+    """Peak amplitude of the tone at frequency, by a least-squares fit over whole cycles."""
+    grid, samples = whole_cycles(time, value, frequency, cycles, end)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(sine, cosine)
+
+
+def thd_percent(time, value, frequency, cycles, harmonics=9, end=None):
+    """Total harmonic distortion over whole cycles, harmonics 2 to harmonics + 1."""
+    _, samples = whole_cycles(time, value, frequency, cycles, end)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    bins = [cycles * order for order in range(1, harmonics + 2)]
+    if bins[-1] >= len(spectrum):
+        raise MeasureError("too few points per cycle for the harmonics asked")
+    fundamental = spectrum[bins[0]]
+    if fundamental <= 0:
+        raise MeasureError("no tone at the fundamental")
+    return 100 * math.sqrt(sum(spectrum[index] ** 2 for index in bins[1:])) / fundamental
+
+
+def value_at(time, value, instant):
+    """A waveform's value at one instant, by linear interpolation."""
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(instant, time, value))
+
+
+def average_error_percent(average, zero_input, amplitude):
+    """Averaged output less its zero-input value, against 2/pi of the filter-output amplitude."""
+    if amplitude <= 0:
+        raise MeasureError("filter-output amplitude must be positive")
+    return 100 * ((average - zero_input) / (2 / math.pi * amplitude) - 1)
+
+
+def band_edges(frequency, magnitude):
+    """Lower and upper -3 dB frequencies about the peak of a magnitude response (log interpolation)."""
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise MeasureError("magnitude response needs rising frequencies and positive magnitudes")
+    peak = int(np.argmax(magnitude))
+    level = magnitude[peak] / math.sqrt(2)
+
+    def crossing(indices):
+        for previous, index in zip(indices, indices[1:]):
+            if magnitude[index] < level <= magnitude[previous]:
+                share = (math.log(magnitude[previous]) - math.log(level)) / (
+                    math.log(magnitude[previous]) - math.log(magnitude[index]))
+                return math.exp(math.log(frequency[previous]) + share * (
+                    math.log(frequency[index]) - math.log(frequency[previous])))
+        raise MeasureError("the response does not fall 3 dB below its peak on this side")
+
+    return crossing(list(range(peak, -1, -1))), crossing(list(range(peak, len(frequency))))
+
+
+def worst(values, target=0.0):
+    """The value farthest from target; the first of equals."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=lambda value: abs(value - target))

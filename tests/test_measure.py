@@ -1,0 +1,168 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from fangm import measure, post
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def tone(amplitude=0.01, frequency=10.0, seconds=2.0, offset=0.6, third=0.0, points=20000):
+    time = np.linspace(0, seconds, points + 1)
+    phase = 2 * math.pi * frequency * time + 0.3
+    value = offset + amplitude * np.sin(phase) + third * amplitude * np.sin(3 * phase)
+    return time, value
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+# TONE AMPLITUDE
+def test_amplitude_of_known_tone():
+    time, value = tone(amplitude=0.0123)
+    assert measure.tone_amplitude(time, value, 10.0, 10) == pytest.approx(0.0123, rel=1e-4)
+
+
+def test_amplitude_ignores_offset_and_window_end():
+    time, value = tone(amplitude=0.002, offset=1.5)
+    assert measure.tone_amplitude(time, value, 10.0, 5, end=1.37) == pytest.approx(0.002, rel=1e-4)
+
+
+def test_window_outside_run_fails():
+    time, value = tone(seconds=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, value, 10.0, 10)
+
+
+# THD
+def test_thd_of_pure_tone_is_small():
+    time, value = tone()
+    assert measure.thd_percent(time, value, 10.0, 10) < 0.01
+
+
+def test_thd_of_known_third_harmonic():
+    time, value = tone(third=0.02)
+    assert measure.thd_percent(time, value, 10.0, 10) == pytest.approx(2.0, rel=1e-3)
+
+
+# AVERAGED-OUTPUT ERROR
+def test_error_is_zero_for_ideal_average():
+    amplitude = 0.089
+    assert measure.average_error_percent(0.6 + 2 / math.pi * amplitude, 0.6, amplitude) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_error_sign_and_scale():
+    # half the ideal rise reads -50 %, twice reads +100 %
+    ideal = 2 / math.pi * 0.01
+    assert measure.average_error_percent(0.6 + ideal / 2, 0.6, 0.01) == pytest.approx(-50)
+    assert measure.average_error_percent(0.6 + 2 * ideal, 0.6, 0.01) == pytest.approx(100)
+
+
+def test_error_needs_positive_amplitude():
+    with pytest.raises(measure.MeasureError):
+        measure.average_error_percent(0.61, 0.6, 0.0)
+
+
+# BAND EDGES
+def test_band_edges_of_second_order_bandpass():
+    low, high = 0.5, 15.0
+    frequency = np.logspace(-2, 3, 2001)
+    s = 2j * math.pi * frequency
+    center, bandwidth = 2 * math.pi * math.sqrt(low * high), 2 * math.pi * (high - low)
+    response = np.abs(s * bandwidth / (s ** 2 + s * bandwidth + center ** 2))
+    found_low, found_high = measure.band_edges(frequency, response)
+    assert found_low == pytest.approx(low, rel=2e-3)
+    assert found_high == pytest.approx(high, rel=2e-3)
+
+
+def test_band_edges_need_a_fall_on_both_sides():
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges([1, 2, 3, 4], [1, 2, 3, 4])
+
+
+# WORST
+def test_worst_in_both_orders():
+    assert measure.worst([0.97, 1.04], target=1) == 1.04
+    assert measure.worst([1.04, 0.97], target=1) == 1.04
+    assert measure.worst([-7.0, 3.0]) == -7.0
+    assert measure.worst([3.0, -7.0]) == -7.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# WAVEFORM FILES
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
+def test_garbled_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+# CHANNEL POST
+def synthetic_channel(folder, release, amplitude, gain_error=0.0):
+    time = np.linspace(0, release + 25.5, 60001)
+    phase = 2 * math.pi * 10 * time
+    bp = 0.6 + amplitude * np.sin(phase)
+    zero = {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612)}
+    rise = (1 + gain_error) * 2 / math.pi * amplitude
+    signal = {"time": time, "bp": bp, "out": 0.612 + rise * np.ones_like(time)}
+    write_wave(folder / "zero.dat", zero)
+    write_wave(folder / "0p3.dat", signal)
+    (folder / "run.log").write_text(f"release_s = {release}\n")
+
+
+def test_function_post_reads_error(tmp_path, capsys):
+    synthetic_channel(tmp_path, 0.021, 0.028, gain_error=-0.08)
+    assert post.main(["function", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) == pytest.approx(-8.0, abs=0.05)
+    assert float(printed["filter_amp_mv"]) == pytest.approx(28.0, rel=1e-3)
+
+
+def test_post_without_release_line_fails(tmp_path):
+    synthetic_channel(tmp_path, 0.021, 0.028)
+    (tmp_path / "run.log").write_text("no figures here\n")
+    assert post.main(["function", "--folder", str(tmp_path)]) == 1
+
+
+def test_post_with_missing_waveform_fails(tmp_path):
+    synthetic_channel(tmp_path, 0.021, 0.028)
+    (tmp_path / "0p3.dat").unlink()
+    assert post.main(["function", "--folder", str(tmp_path)]) == 1
+
+
+def test_wakeup_post_signs(tmp_path, capsys):
+    release = 0.021
+    time = np.linspace(0, release + 25.2, 30001)
+    bp = 0.6 + 0.004 * np.exp(-(time - release) / 0.2) * (time > release)
+    out = 0.612 - 0.002 * (time > release + 1)
+    write_wave(tmp_path / "zero.dat", {"time": time, "bp": bp, "out": out})
+    (tmp_path / "run.log").write_text(f"release_s = {release}\n")
+    assert post.main(["wakeup", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["filter_step_mv"]) == pytest.approx(4 * math.exp(-0.25), rel=1e-3)
+    assert float(printed["average_drift_mv"]) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_band_post_reads_edges(tmp_path, capsys):
+    frequency = np.logspace(-2, 2.5, 361)
+    s = 2j * math.pi * frequency
+    center, bandwidth = 2 * math.pi * math.sqrt(0.5 * 15), 2 * math.pi * 14.5
+    magnitude = np.abs(s * bandwidth / (s ** 2 + s * bandwidth + center ** 2))
+    write_wave(tmp_path / "band.dat", {"frequency": frequency, "magnitude": magnitude})
+    assert post.main(["band", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_low_hz"]) == pytest.approx(0.5, rel=5e-3)
+    assert float(printed["f_high_hz"]) == pytest.approx(15.0, rel=5e-3)
