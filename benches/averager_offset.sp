@@ -1,15 +1,13 @@
 * averager offset in fast and normal mode, and tau
-vsupply vdd 0 {vdd}
-* BIAS OF THE CORNER
-* bias_ref gives about 6.6 nA at slow_cold and 15.5 nA at fast_hot, and the supply tells the corners apart.
-.param ibias_corner = {vdd < 2.4 ? 6.6n : (vdd > 3.0 ? 15.5n : 10n)}
-ibias ibias 0 {ibias_corner}
-vref_src vref 0 0.6
+vsup vdd 0 {vdd}
+vsupply vdd block_vdd 0
+.include benches/bias.spice
+evref vref 0 vcm 0 1
 
 * INPUT
 * 20 mV above vref, then a 5 mV step at the release of fast so that the normal-mode settling
 * gives tau and the final offset from three equally spaced samples.
-vin in 0 pwl(0 0.62 100m 0.62 100.1m 0.625)
+vin in vcm_copy pwl(0 0.02 100m 0.02 100.1m 0.025)
 cin in 0 2p
 
 vpd pd_src 0 0
@@ -25,7 +23,7 @@ rfast fast_src fast 10k
 vfastb fastb_src 0 pwl(0 0 100m 0 100.001m {vdd})
 rfastb fastb_src fastb 10k
 
-xdut vdd 0 in out vref ibias pd pdb rst rstb fast fastb averager
+xdut block_vdd 0 in out vref ib_avg pd pdb rst rstb fast fastb averager
 cload out 0 10p
 
 .control
@@ -34,6 +32,8 @@ save v(out) v(in) i(vsupply)
 tran 1m 2.6 0 5m
 
 meas tran ofs_fast avg v(out) from=90m to=100m
+meas tran in_fast avg v(in) from=90m to=100m
+meas tran in_slow avg v(in) from=2.5 to=2.6
 meas tran idd avg i(vsupply) from=60m to=100m
 meas tran v1 find v(out) at=0.6
 meas tran v2 find v(out) at=1.6
@@ -42,12 +42,15 @@ let rise1 = v2 - v1
 let rise2 = v3 - v2
 let veq = (v1*v3 - v2*v2)/(v1 + v3 - 2*v2)
 let tau_s = 1/ln(rise1/rise2)
-let offset_fast_mv = 1000*(ofs_fast - 0.62)
-let offset_slow_mv = 1000*(veq - 0.625)
-let idd_na = -1e9*idd
+let offset_fast_mv = 1000*(ofs_fast - in_fast)
+let offset_slow_mv = 1000*(veq - in_slow)
+let idd_na = 1e9*idd
 print v1 v2 v3
 echo "averager_offset_fast_mv = $&offset_fast_mv"
 echo "averager_offset_slow_mv = $&offset_slow_mv"
+* leakage on cavg moves only the normal-mode level, by the leakage over the 30 pS of the divided g
+let leak_shift_mv = offset_slow_mv - offset_fast_mv
+echo "averager_leak_shift_mv = $&leak_shift_mv"
 echo "averager_tau_s = $&tau_s"
 echo "averager_idd_na = $&idd_na"
 .endc

@@ -6,7 +6,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.bp) v(out)
-tran 1m 25.03 0 1m
+tran 1m 25.03 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata zero.dat bp out
@@ -14,7 +14,7 @@ wrdata zero.dat bp out
 alterparam amp = 0.1m
 reset
 save v(xdut.bp) v(out)
-tran 1m 25.03 0 1m
+tran 1m 25.03 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata 0p1.dat bp out
@@ -22,7 +22,7 @@ wrdata 0p1.dat bp out
 alterparam amp = 0.95m
 reset
 save v(xdut.bp) v(out)
-tran 1m 25.03 0 1m
+tran 1m 25.03 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata 0p95.dat bp out

@@ -6,14 +6,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.bp) v(out)
-tran 1m 25.03 0 1m
+tran 1m 25.03 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata zero.dat bp out
 alterparam amp = 0.3m
 reset
 save v(xdut.bp) v(out)
-tran 1m 25.03 0 1m
+tran 1m 25.03 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata 0p3.dat bp out

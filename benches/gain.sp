@@ -1,17 +1,15 @@
-* gain from piezo voltage to filter output at 8 Hz, in run mode
+* gain from piezo voltage to filter output at 8 Hz, from a transient of the whole channel
 .include benches/host.spice
-.param asleep = 0
+.param amp = 0.1m
+.param tone = 8
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(xdut.bp)
-ac lin 1 8 8
-let gain = abs(v(xdut.bp))
-if gain <= 0
-  echo "gain: no response"
-  quit 1
-end
-let gain_8hz_db = 20*log10(gain)
-echo "gain_8hz_db = $&gain_8hz_db"
+tran 0.5m 2.021 0 0.5m uic
+let bp = v(xdut.bp)
+wrdata gain.dat bp
 .endc
 .end

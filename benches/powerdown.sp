@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 save i(vsup)
-tran 0.1m 50m 0 0.1m
+tran 0.1m 50m 0 0.1m uic
 meas tran ipd avg i(vsup) from=40m to=50m
 if ipd = 0
   echo "powerdown: the measure failed"

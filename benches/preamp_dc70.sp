@@ -2,11 +2,7 @@
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-ibias ibias 0 10n
-
-* VCM THROUGH ITS SOURCE IMPEDANCE
-vcm_host vcm_host 0 0.6
-rcm vcm_host vcm 60meg
+.include benches/bias.spice
 
 * HOST PINS
 vpd pd_host 0 0
@@ -22,18 +18,18 @@ rrstb rstb_host rstb 10k
 cpiezo inp 0 550p
 cload out 0 0.5p
 
-xdut vdd 0 inp out vcm ibias pd pdb rst rstb preamp
+xdut vdd 0 inp out vcm ib_pre pd pdb rst rstb preamp
 
 .control
 set num_threads=1
-save out vcm_host
+save out vcm
 
 * Leakage through the feedback pseudo-resistor settles with its own time constant (1 to 3 s), so the
 * run goes on for about ten of them.
 tran 1m 20 0 20m
 meas tran out_end avg v(out) from=19.5 to=20
 meas tran out_early avg v(out) from=100m to=300m
-meas tran vcm_end avg v(vcm_host) from=19.5 to=20
+meas tran vcm_end avg v(vcm) from=19.5 to=20
 if out_end > 0
   let preamp_dc_mv = (out_end - vcm_end)*1e3
   let preamp_dc_early_mv = (out_early - vcm_end)*1e3

@@ -45,6 +45,10 @@ cw4 vcm 0 40f
 cw5 vref 0 60f
 cadc out 0 10p
 
+* Trapezoidal integration rings from step to step after each class-B crossover, and that ringing
+* would be read as ripple, so this deck integrates with gear.
+.options method=gear
+
 .control
 set num_threads=1
 let points = 0

@@ -1,14 +1,13 @@
 * rectifier static transfer, offset, dead zone and supply current
-vsupply vdd 0 {vdd}
-ibias ibias 0 10n
-vcm_src vcm_in 0 0.6
-rcm vcm_in vcm 60meg
+vsup vdd 0 {vdd}
+vsupply vdd block_vdd 0
+.include benches/bias.spice
 
 * INPUT STEPS
 * Steps of 0, +1, +3, +10, 0, -1, -3, -10 mV, 10 ms each after a 40 ms precharge. The coupling
 * node is read directly, so the slow droop through the pseudo-resistor does not enter the figures.
-vin in 0 pwl(0 0.6 40m 0.6 40.01m 0.601 50m 0.601 50.01m 0.603 60m 0.603 60.01m 0.61 70m 0.61
-+ 70.01m 0.6 80m 0.6 80.01m 0.599 90m 0.599 90.01m 0.597 100m 0.597 100.01m 0.59 110m 0.59)
+vin in vcm_copy pwl(0 0 40m 0 40.01m 1m 50m 1m 50.01m 3m 60m 3m 60.01m 10m 70m 10m
++ 70.01m 0 80m 0 80.01m -1m 90m -1m 90.01m -3m 100m -3m 100.01m -10m 110m -10m)
 cin in 0 2p
 
 vpd pd_src 0 0
@@ -20,7 +19,7 @@ rrst rst_src rst 10k
 vrstb rstb_src 0 pwl(0 0 20m 0 20.001m {vdd})
 rrstb rstb_src rstb 10k
 
-xdut vdd 0 in out vref vcm ibias pd pdb rst rstb rectifier
+xdut block_vdd 0 in out vref vcm ib_rect pd pdb rst rstb rectifier
 cload out 0 10p
 
 .control

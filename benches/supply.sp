@@ -4,7 +4,7 @@
 .control
 set num_threads=1
 save i(vsup)
-tran 1m 0.521 0 1m
+tran 1m 0.521 0 1m uic
 meas tran idd avg i(vsup) from=0.321 to=0.521
 if idd = 0
   echo "supply: the measure failed"

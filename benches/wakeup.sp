@@ -6,7 +6,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.bp) v(out)
-tran 1m 25.08 0 1m
+tran 1m 25.08 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
 wrdata zero.dat bp out

@@ -10,8 +10,7 @@ xrep_nsrc1 prs1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=
 xrep_nsrc2 prs2 ibias prs1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xrep_nsrc3 prs3 ibias prs2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xrep_nsrc4 prn ibias prs3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xbuf_tail btail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2 ad=1 as=1 pd=5 ps=5 $ 4 nA buffer tail
-xbuf_steer bsteer ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA buffer steering
+xbuf_tail btail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=3 ad=1 as=1 pd=5 ps=5 $ 6 nA buffer tail
 
 * COUPLING NODE
 xcc in cn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
@@ -21,7 +20,7 @@ xrst cn rst vref vref sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 * it conducts 1 - exp(-v/UT) and a large signal would pump cn off vref. Its gate is coupled to cn
 * by about n/2, which makes the conduction 2 sinh(v/2UT), odd in v. The gate is held by a
 * replica through a weak device and bypassed during rst, because it would take seconds to charge.
-xrep_n prn prn vref vref sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201 $ replica, isolated p-well
+xrep_n prn prn vref vref sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33 $ replica, isolated p-well
 xpr_n1 cn prg prn1 vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ isolated p-well at vref
 xpr_n2 prn1 prg prn2 vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xpr_n3 prn2 prg vref vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -64,20 +63,21 @@ xrin x vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=678 $ 5 MOhm
 xrout out vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=678 $ 5 MOhm, matched to rin
 
 * VREF BUFFER
+* Class A: a fixed pull-up and an NMOS sink under Miller feedback. The load is the rectified
+* current through rin and rout, so the sink carries 20 nA to 65 nA and never turns off.
+xbpull vref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=10 ad=1 as=1 pd=5 ps=5 $ 20 nA pull-up
 xbin_p bgate vcm btail btail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
 xbin_n bdiode vref btail btail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
 xbload_d bdiode bdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
 xbload_o bgate bdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
-xbsink vref bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 $ sinks rectified current
-xbsteer bsteer bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xbsteer_d bsteer bsteer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-xbsteer_o bpull bsteer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-xbpull_d bpull bpull vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xbpull vref bpull vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41 $ 10x, precharge source
-xbpull_off bpull pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ pd clamp
+xbsink vref bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ density of its load
 xbgate_off bgate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ pd clamp
-xbcomp bgate vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ miller
-xbdecouple vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 pF on vref
+xbcomp bgate vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, 1 pF
+
+* C2 and Cavg hang on vref during rst and bring the output pole down to about 500 Hz. rst
+* therefore adds 30 pF of Miller capacitance, which drops the crossover below that pole.
+xbcomp_sw bcomp_rst rst bgate vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xbcomp_rst bcomp_rst vref sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF
 
 * WIRE ESTIMATES
 cw_cn cn vss 5f
@@ -99,7 +99,6 @@ cw_prs prs3 vss 1f
 cw_btail btail vss 3f
 cw_bgate bgate vss 3f
 cw_bdiode bdiode vss 2f
-cw_bsteer bsteer vss 2f
-cw_bpull bpull vss 2f
+cw_bcomp_rst bcomp_rst vss 2f
 cw_out out vss 5f
 .ends

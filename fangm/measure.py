@@ -44,25 +44,37 @@ def whole_cycles(time, value, frequency, cycles, end=None, points_per_cycle=200)
 
 
 def tone_amplitude(time, value, frequency, cycles, end=None):
-    """Peak amplitude of the tone at frequency, by a least-squares fit over whole cycles."""
+    """Peak amplitude of the tone at frequency, by a least-squares fit over whole cycles.
+
+    The fit carries an offset and a linear drift, so a DC level that is still settling does not
+    leak into the tone.
+    """
     grid, samples = whole_cycles(time, value, frequency, cycles, end)
     phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
-    (sine, cosine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    drift = grid - grid.mean()
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid), drift])
+    (sine, cosine, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return math.hypot(sine, cosine)
 
 
 def thd_percent(time, value, frequency, cycles, harmonics=9, end=None):
-    """Total harmonic distortion over whole cycles, harmonics 2 to harmonics + 1."""
-    _, samples = whole_cycles(time, value, frequency, cycles, end)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
-    bins = [cycles * order for order in range(1, harmonics + 2)]
-    if bins[-1] >= len(spectrum):
+    """Total harmonic distortion over whole cycles, harmonics 2 to harmonics + 1.
+
+    The harmonics are fitted by least squares together with an offset and a linear drift, so a DC
+    level that is still settling does not spread over them as a sawtooth would in an FFT.
+    """
+    grid, samples = whole_cycles(time, value, frequency, cycles, end)
+    if 2 * (harmonics + 1) >= len(grid) / cycles:
         raise MeasureError("too few points per cycle for the harmonics asked")
-    fundamental = spectrum[bins[0]]
-    if fundamental <= 0:
+    phase = 2 * math.pi * frequency * grid
+    columns = [np.ones_like(grid), grid - grid.mean()]
+    for order in range(1, harmonics + 2):
+        columns += [np.sin(order * phase), np.cos(order * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    amplitudes = np.hypot(fit[2::2], fit[3::2])
+    if amplitudes[0] <= 0:
         raise MeasureError("no tone at the fundamental")
-    return 100 * math.sqrt(sum(spectrum[index] ** 2 for index in bins[1:])) / fundamental
+    return 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0]
 
 
 def value_at(time, value, instant):

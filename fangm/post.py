@@ -1,5 +1,6 @@
 """Figures of the whole-channel benches, printed as 'name = value' from the waveforms a deck wrote."""
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -12,6 +13,9 @@ AVERAGE_AFTER_S = 25.0     # averaged output is read this long after release
 AMPLITUDE_CYCLES = 50      # filter amplitude over the last 5 s before that
 FILTER_AFTER_S = 0.05      # wake-up filter step is read this long after release
 THD_CYCLES = 10
+GAIN_HZ = 8.0
+GAIN_CYCLES = 8
+GAIN_INPUT_V = 0.1e-3     # piezo tone of benches/gain.sp
 
 
 def release_time(folder):
@@ -68,6 +72,13 @@ def thd_figures(folder):
     }
 
 
+def gain_figures(folder):
+    """Gain at 8 Hz from the last second of a 0.1 mVp tone, after release at 21 ms."""
+    wave = measure.read_wrdata(pathlib.Path(folder, "gain.dat"))
+    amplitude = measure.tone_amplitude(wave["time"], wave["bp"], GAIN_HZ, GAIN_CYCLES)
+    return {"gain_8hz_db": 20 * math.log10(amplitude / GAIN_INPUT_V), "filter_amp_mv": 1e3 * amplitude}
+
+
 def band_figures(folder):
     wave = measure.read_wrdata(pathlib.Path(folder, "band.dat"))
     frequency = next(iter(wave.values()))
@@ -77,7 +88,7 @@ def band_figures(folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "function", "wakeup", "thd", "band"])
+    parser.add_argument("bench", choices=["channel", "function", "wakeup", "thd", "band", "gain"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args(arguments)
     if not options.folder:
@@ -90,6 +101,8 @@ def main(arguments=None):
                        for key, value in channel_figures(options.folder, ["0p3"]).items()}
         elif options.bench == "wakeup":
             figures = wakeup_figures(options.folder)
+        elif options.bench == "gain":
+            figures = gain_figures(options.folder)
         elif options.bench == "band":
             figures = band_figures(options.folder)
         else:

@@ -33,6 +33,12 @@ def test_amplitude_ignores_offset_and_window_end():
     assert measure.tone_amplitude(time, value, 10.0, 5, end=1.37) == pytest.approx(0.002, rel=1e-4)
 
 
+def test_amplitude_ignores_linear_drift():
+    time, value = tone(amplitude=0.003)
+    value = value + 0.05 * time
+    assert measure.tone_amplitude(time, value, 10.0, 8) == pytest.approx(0.003, rel=1e-3)
+
+
 def test_window_outside_run_fails():
     time, value = tone(seconds=0.5)
     with pytest.raises(measure.MeasureError):
@@ -48,6 +54,11 @@ def test_thd_of_pure_tone_is_small():
 def test_thd_of_known_third_harmonic():
     time, value = tone(third=0.02)
     assert measure.thd_percent(time, value, 10.0, 10) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_thd_ignores_linear_drift():
+    time, value = tone(third=0.01)
+    assert measure.thd_percent(time, value + 0.02 * time, 10.0, 10) == pytest.approx(1.0, rel=1e-2)
 
 
 # AVERAGED-OUTPUT ERROR
