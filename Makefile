@@ -3,21 +3,24 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists run test pytest signoff clean
+.PHONY: all deps netlists run test pytest signoff block clean
 
 all: netlists
 
 netlists: $(SIM_NETLISTS)
 
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest
+
 build/sim/%.spice: cells/%.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py $< $@
 
 # whole channel at typical, with its plot
-run: netlists
+run: deps netlists
 	signoff sim signoff/fangm.toml function --corner typical
 	$(PYTHON) scripts/plot_function.py build/signoff/fangm.sim.function/spec/function/typical doc/function_typical.png
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -28,3 +31,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# one block deck while designing, e.g. make block BENCH=filter_ac CORNER=slow_cold
+CORNER ?= typical
+block: netlists
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)

@@ -17,7 +17,7 @@ ib4 ib4 0 10n
 vref vref 0 0.6
 vin source 0 dc 0.6 ac 1
 rin source in 10k
-.include "$ROOT/build/sim/filter.spice"
+.include cells/filter.spice
 xfilter vdd vss in out lp vref ib1 ib2 ib3 ib4 pd pdb rst rstb filter
 
 * rectifier input, its coupling node held near vref

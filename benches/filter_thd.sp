@@ -20,7 +20,7 @@ vref vref 0 0.6
 * leaves no drift in the window.
 vin source 0 sin(0.6 0.105 10 0 0 21)
 rin source in 10k
-.include "$ROOT/build/sim/filter.spice"
+.include cells/filter.spice
 xfilter vdd vss in out lp vref ib1 ib2 ib3 ib4 pd pdb rst rstb filter
 
 * rectifier input, its coupling node held near vref

@@ -8,9 +8,11 @@
 .include cells/filter.spice
 .include cells/fangm.spice
 
-* Trapezoidal integration rings after each class-B crossover of the rectifier and has kicked the
-* channel into a false state once in a 25 s run, so the transient decks integrate with gear.
-.option method=gear
+* Trapezoidal integration rings from step to step after each class-B crossover of the rectifier
+* and inflates the vref ripple, so the transient decks integrate with gear. At the default reltol
+* of 1e-3, Newton accepted a false state of the preamp at one such crossover in two of three 25 s
+* runs, so these decks converge ten times tighter.
+.option method=gear reltol=1e-4
 .param wake = 1m
 .param release = {wake + 20m}
 .control

@@ -13,14 +13,14 @@ xrep_nsrc4 prn ibias prs3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=
 xbuf_tail btail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=3 ad=1 as=1 pd=5 ps=5 $ 6 nA buffer tail
 
 * COUPLING NODE
-xcc in cn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
+xcc in cn sky130_fd_pr__cap_mim_m3_1 w=99 l=99 $ 20 pF, 28 times the coupling node
 xrst cn rst vref vref sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ isolated p-well at vref
 
 * The pseudo-resistor is NMOS in an isolated p-well at vref, so no junction on cn is biased. Alone
 * it conducts 1 - exp(-v/UT) and a large signal would pump cn off vref. Its gate is coupled to cn
 * by about n/2, which makes the conduction 2 sinh(v/2UT), odd in v. The gate is held by a
 * replica through a weak device and bypassed during rst, because it would take seconds to charge.
-xrep_n prn prn vref vref sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33 $ replica, isolated p-well
+xrep_n prn prn vref vref sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=6 as=6 pd=25 ps=25 $ replica, isolated p-well
 xpr_n1 cn prg prn1 vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ isolated p-well at vref
 xpr_n2 prn1 prg prn2 vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xpr_n3 prn2 prg vref vref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -30,12 +30,27 @@ channel.
 
 False state after a class-B crossover
 -------------------------------------
-In one 25 s run at 0.3 mVp the filter output fell by 300 mV at 6.75 s and stayed at 0.504 V with no
-signal. A rerun of the same deck with more nodes saved did not repeat it. Trapezoidal integration
-rings after each crossover of the rectifier's class-B stage, and the ringing is the likely trigger.
+In two of three 25 s runs at 0.3 mVp the filter output fell by 300 mV at one instant (6.3 s, 6.8 s and
+19 s into the runs) and stayed at 0.504 V with no signal. With more nodes saved, the event showed the
+preamp jumping within one 10 ns step to a state outside the rails (output -0.81 V, first-stage
+output 4.78 V, non-inverting input 1.33 V), right at a class-B crossover of the rectifier where
+ngspice had cut its step. No physical current can move those nodes so far in 10 ns, so Newton
+accepted a false solution, which the TOhm nodes at gmin 1e-17 leave room for. Gear integration did
+not prevent it.
 
-Fix: the channel decks integrate with gear. The false state itself is not yet explained and stays
-on the list of open faults.
+Fix: reltol 1e-4 in the whole-channel transient decks (benches/host.spice). The same 25 s run then held the channel to the end, as
+did a run with a 1 fS shunt on every node, which was not kept because it loads the circuit.
+
+Rectifier crossover kick
+------------------------
+The filter output shows 2.6 % THD at 2.0 V in the channel against 0.13 % for the filter alone,
+almost all odd harmonics. Near each zero crossing x falls behind the coupling node, the input pair's
+common source follows only their average, and about 3 pF of gate-source and gate-body capacitance
+of the 3000 um2 input device is then charged from the coupling node and, through Cc, from the filter
+output. The sourcing half switches on hard and the error collapses in 0.1 ms, which is the kick.
+Driving the input device's gate from an ideal copy of the coupling node brings the THD to 0.20 %.
+The pseudo-resistor and the gate-drain capacitance were ruled out. Open: the sink half must be as
+strong as the source half from the first nanoampere, or the input gate must be bootstrapped.
 
 vref buffer oscillation
 -----------------------
@@ -87,3 +102,16 @@ Rectifier loop at slow_cold
 ---------------------------
 At slow_cold the sourcing half of the class-B stage delivers at most about 16 nA from 6.6 nA of
 bias, under the 21 nA of full signal, so the rectifier loop does not regulate at +105 mV. Open.
+
+Coupling time constant and coupling loss
+----------------------------------------
+The coupling node decayed toward vref with a time constant of 51 s at typical and 55 s at slow_cold,
+so an offset step on it at release would not decay within the 25 s run. The replica that sets the
+gate of the coupling pseudo-resistor (W/L 100/1 at 0.5 nA) biased the string almost off. A narrower
+replica raises the gate, because the same current then needs more gate drive.
+
+The whole channel then read -15.3 % at 0.3 mVp, and 6.7 points of it were lost between the filter
+output and the coupling node: the input device's gate loads the coupling node with about 0.7 pF that
+the common source does not fully bootstrap, against Cc of 10 pF. Cc is now 20 pF, and the replica
+(W = 12) gives 2.76 / 3.67 / 4.22 s at fast_hot / typical / slow_cold. A replica twice as wide moved
+the time constant to 17.6 s, the wrong way, which is how the direction was learnt.

@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 from fangm import measure
 
 TONE_HZ = 10.0
@@ -30,22 +32,26 @@ def release_time(folder):
 
 
 def averaged(folder, name, release):
-    """Averaged output 25 s after release and filter amplitude over the 5 s before, from one run."""
+    """Averaged output 25 s after release, its ripple, and the filter amplitude over the 5 s before.
+
+    out still carries ripple at twice the tone, so its level is the mean over the last tone cycle.
+    """
     wave = measure.read_wrdata(pathlib.Path(folder, f"{name}.dat"))
     end = release + AVERAGE_AFTER_S
-    average = measure.value_at(wave["time"], wave["out"], end)
+    _, last_cycle = measure.whole_cycles(wave["time"], wave["out"], TONE_HZ, 1, end)
     amplitude = measure.tone_amplitude(wave["time"], wave["bp"], TONE_HZ, AMPLITUDE_CYCLES, end)
-    return average, amplitude
+    return float(last_cycle.mean()), float(np.ptp(last_cycle)), amplitude
 
 
 def channel_figures(folder, levels):
     release = release_time(folder)
-    zero, _ = averaged(folder, "zero", release)
+    zero, _, _ = averaged(folder, "zero", release)
     figures = {"out_zero_mv": 1e3 * zero}
     for level in levels:
-        average, amplitude = averaged(folder, level, release)
+        average, ripple, amplitude = averaged(folder, level, release)
         figures[f"filter_amp_{level}_mv"] = 1e3 * amplitude
         figures[f"out_{level}_mv"] = 1e3 * (average - zero)
+        figures[f"out_ripple_{level}_mv"] = 1e3 * ripple
         figures[f"error_{level}_pct"] = measure.average_error_percent(average, zero, amplitude)
     return figures
 

@@ -21,11 +21,14 @@ def main():
     signal = measure.read_wrdata(arguments.folder / "0p3.dat")
     zero = measure.read_wrdata(arguments.folder / "zero.dat")
 
+    # the power-up and precharge of the first 0.2 s would set the scale
+    awake = signal["time"] > 0.2
+    quiet = zero["time"] > 0.2
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
-    top.plot(signal["time"], 1e3 * signal["bp"], linewidth=0.3)
+    top.plot(signal["time"][awake], 1e3 * signal["bp"][awake], linewidth=0.3)
     top.set_ylabel("filter output (mV)")
-    bottom.plot(signal["time"], 1e3 * signal["out"], label="0.3 mVp at 10 Hz")
-    bottom.plot(zero["time"], 1e3 * zero["out"], label="no input")
+    bottom.plot(signal["time"][awake], 1e3 * signal["out"][awake], linewidth=0.3, label="0.3 mVp at 10 Hz")
+    bottom.plot(zero["time"][quiet], 1e3 * zero["out"][quiet], label="no input")
     bottom.set_ylabel("out (mV)")
     bottom.set_xlabel("time (s)")
     bottom.legend()

@@ -177,3 +177,18 @@ def test_band_post_reads_edges(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f_low_hz"]) == pytest.approx(0.5, rel=5e-3)
     assert float(printed["f_high_hz"]) == pytest.approx(15.0, rel=5e-3)
+
+
+def test_channel_post_averages_out_over_the_last_cycle(tmp_path, capsys):
+    release, amplitude = 0.021, 0.0261
+    time = np.linspace(0, release + 25.5, 120001)
+    bp = 0.6 + amplitude * np.sin(2 * math.pi * 10 * time)
+    level = 0.612 + 2 / math.pi * amplitude
+    ripple = 0.004 * np.cos(2 * math.pi * 20 * time)
+    write_wave(tmp_path / "zero.dat", {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612)})
+    write_wave(tmp_path / "0p3.dat", {"time": time, "bp": bp, "out": level + ripple})
+    (tmp_path / "run.log").write_text(f"release_s = {release}\n")
+    assert post.main(["function", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) == pytest.approx(0.0, abs=0.05)
+    assert float(printed["out_ripple_mv"]) == pytest.approx(8.0, rel=1e-2)

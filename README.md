@@ -41,7 +41,49 @@ unipolar range; the pedestal cancels in every figure taken less the zero-input v
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the transistor schematics (no layout is extracted yet), from one
+`signoff run signoff/fangm.toml` on 2026-12-20, at typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V,
+0 C, resistors and capacitors high) and fast_hot (ff, 3.2 V, 70 C, low). Every resistor carries the
+temperature coefficient and noise that `build/sim` restores. Band and noise come from the front end
+with the rectifier replaced by its input load, because the whole channel has no DC operating point
+that ngspice finds at gmin 1e-17; every other figure comes from the whole channel or the named block.
+No figure comes from the model, which is not built yet.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Supply current, no input | at most 500 nA | 269 nA | | | met |
+| Power-down current | at most 20 nA | 0.014 nA | 0.0006 nA | 0.47 nA | met |
+| Gain at 8 Hz | 38.5 to 41.5 dB | 39.07 | 37.42 | 39.86 | missed at slow_cold |
+| THD at 0.95 mVp, 10 Hz, 2.0 V (0 C / 70 C) | at most 1 % | 2.96 / 3.44 | 3.47 / 3.43 | 2.47 / 4.37 | missed |
+| Input noise, 0.5 to 15 Hz (front end) | at most 5 uVrms | 2.00 | | | met |
+| Averaged output at 0.1 mVp | within 15 % | -23.4 % | -16.1 % | -21.9 % | missed |
+| Averaged output at 0.95 mVp | within 15 % | +10.2 % | +17.5 % | +42.4 % | missed |
+| Whole channel at 0.3 mVp (function) | within 15 % | -11.8 % | | | met |
+| Wake-up, filter output 50 ms after release | within 5 mV | 12.4 | 9.3 | 19.5 | missed |
+| Wake-up, averaged output drift over 25 s | within 3 mV | -3.81 | -2.62 | -2.76 | missed at typical |
+| Preamp phase margin (worse of run and precharge) | at least 45 deg | 75.3 | 72.1 | 73.8 | met |
+| Rectifier phase margin (worst over its current) | at least 45 deg | 45.2 | 0 | 37.0 | missed |
+| Averager phase margin (normal and fast) | at least 45 deg | 90.3 | 85.4 | 90.3 | met |
+| Reference 5 ms after ramp or pd release | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
+| Band corners (stretch) | 0.35 to 0.7 and 11 to 20 Hz | 0.48, 15.0 | 0.33, 10.4 | 2.08, 23.2 | printed |
+| Averaged output at 0.95 mVp, 1.8 V (stretch) | within 15 % | +13.1 % | +16.9 % | | printed |
+| Model agreement, mismatch rows | 10 %, 25 % and 15 % | | | | not built |
+
+Rows of our own, from the design review (block benches with bias_ref, same run):
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Preamp output DC less vcm at 70 C | within 10 mV | -2.31 | -1.86 | -2.60 | met |
+| Rectifier systematic offset | within 0.1 mV | -0.84 | -1.14 | -0.73 | missed |
+| Rectifier dead zone | at most 1 mV | 1.47 | 2.10 | 1.11 | missed |
+| Averager level shift from leakage at 70 C | within 0.5 mV | -0.019 | +0.013 | -0.056 | met |
+| Coupling time constant | 2 to 5 s | 3.67 | 4.22 | 2.76 | met |
+
+Every missed row stands in `signoff/pending` with its reason, and `doc/failures.rst` keeps the causes
+found so far. `doc/function_typical.png`, drawn by `scripts/plot_function.py` through `make run`, shows the
+function bench: filter output and out at 0.3 mVp
+and at zero input. out still carries ripple at 20 Hz (8 mVpp at 0.3 mVp), so the averaged levels
+above are means over the last tone cycle before 25 s.
 
 ## Using it
 
