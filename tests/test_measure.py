@@ -117,6 +117,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
 def test_garbled_file_fails(name):
+    assert (CASES / name).is_file()
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / name)
 
@@ -192,3 +193,12 @@ def test_channel_post_averages_out_over_the_last_cycle(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_pct"]) == pytest.approx(0.0, abs=0.05)
     assert float(printed["out_ripple_mv"]) == pytest.approx(8.0, rel=1e-2)
+
+
+def test_gain_post_reads_40_db(tmp_path, capsys):
+    time = np.linspace(0, 2.021, 40001)
+    bp = 0.6 + 100 * post.GAIN_INPUT_V * np.sin(2 * math.pi * post.GAIN_HZ * time) + 0.002 * time
+    write_wave(tmp_path / "gain.dat", {"time": time, "bp": bp})
+    assert post.main(["gain", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_8hz_db"]) == pytest.approx(40.0, abs=0.01)

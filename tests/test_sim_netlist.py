@@ -1,0 +1,35 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import sim_netlist  # noqa: E402
+
+
+def test_body_length_scaled_and_noise_added():
+    text = ".subckt cell a b vss\nxr1 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=678 $ 5 MOhm\n.ends\n"
+    lines = sim_netlist.convert(text).splitlines()
+    assert "l={(678 - 0.0592)*xhigh_tcf + 0.0592}" in lines[1]
+    assert lines[2].startswith("Rxr1_noise xr1_noise 0 {sw_sky130_fd_pr__res_xhigh_po_rs*((678 - 0.0592)*xhigh_tcf)")
+    assert lines[3] == "Vxr1_noise xr1_noise 0 0"
+    assert lines[4] == "Fxr1_noise a b Vxr1_noise 1"
+
+
+def test_other_devices_untouched():
+    text = ".subckt cell a b\nxm1 a b a a sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n"
+    assert sim_netlist.convert(text) == text
+
+
+def test_resistor_without_numeric_length_fails():
+    with pytest.raises(ValueError):
+        sim_netlist.convert("xr1 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l={len}\n")
+
+
+def test_file_without_subckt_fails(tmp_path):
+    source = tmp_path / "empty.spice"
+    source.write_text("* nothing\n")
+    script = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "sim_netlist.py"
+    result = subprocess.run([sys.executable, str(script), str(source), str(tmp_path / "out.spice")])
+    assert result.returncode != 0
