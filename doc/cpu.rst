@@ -52,5 +52,5 @@ benches that finished before sampling began come from single ``signoff sim`` run
 
 A 25 s run of the whole channel takes about 120 s at zero input and 300 to 450 s with a tone, so the
 function and channel benches exceed the 4 CPU minutes planned for a bench. That ``signoff run`` took
-23.4 minutes of wall time and 138 CPU minutes. The whole CI run (.ci/run on a clean clone) took
-CI_WALL.
+23.4 minutes of wall time and 138 CPU minutes. A whole CI run (.ci/run on a clean clone with an empty HOME, pytest and ``signoff run``) took 25.3
+minutes of wall time on the same machine.
