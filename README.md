@@ -47,6 +47,9 @@ All figures come from the transistor schematics (no layout is extracted yet), fr
 temperature coefficient and noise that `build/sim` restores. Band and noise come from the front end
 with the rectifier replaced by its input load, because the whole channel has no DC operating point
 that ngspice finds at gmin 1e-17; every other figure comes from the whole channel or the named block.
+The preamp's run-mode loop in the stability bench is solved at gmin 1e-12, because its operating
+point at 1e-17 can fall onto a false state at slow_cold; 1 pS is small against Cf at its 50 to 90 Hz
+crossover, but the figure is not taken at the gmin the other benches use.
 No figure comes from the model, which is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
