@@ -1,6 +1,6 @@
 * HOST, PIEZO AND ADC AROUND FANGM
 * Power-up and wake-up: the supply ramps in 0.5 ms with pd high, pd falls at 1 ms, and rst and fast
-* fall together 20 ms later (release_s). Transient decks start from zero with uic, because the
+* fall together 20 ms later (release). Transient decks start from zero with uic, because the
 * operating point of a powered-down channel at gmin 1e-17 is not unique and ngspice may settle on a
 * different one in each run. With asleep = 0 the supply is steady and the pins start in run mode,
 * for small-signal decks. The piezo is its Thevenin form, a tone source behind 550 pF, which is the
@@ -15,9 +15,6 @@
 .option method=gear reltol=1e-4
 .param wake = 1m
 .param release = {wake + 20m}
-.control
-echo "release_s = 0.021"
-.endc
 .param amp = 0
 .param tone = 10
 .param phase = 0

@@ -5,10 +5,11 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.bp) v(out)
+save v(xdut.bp) v(out) v(rst) v(xdut.xrect.cn) v(vref)
 tran 1m 25.08 0 1m uic
 let bp = v(xdut.bp)
 let out = v(out)
-wrdata zero.dat bp out
+let cn = v(xdut.xrect.cn)
+wrdata zero.dat bp out rst cn vref
 .endc
 .end

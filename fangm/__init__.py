@@ -1,1 +1,1 @@
-"""Measurements and behavioural model of the fangm activity-sensor channel."""
+"""Measurements taken from the fangm benches' waveforms, and the post scripts that print them as figures."""

@@ -9,6 +9,13 @@ class MeasureError(ValueError):
     """A waveform that can't give the figure asked of it."""
 
 
+class Waveforms(dict):
+    """Columns by name; a missing column is a MeasureError."""
+
+    def __missing__(self, name):
+        raise MeasureError(f"no column {name}")
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = pathlib.Path(path)
@@ -26,7 +33,7 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: expected {len(names)} columns of data")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return Waveforms((name, data[:, index]) for index, name in enumerate(names))
 
 
 def resample(time, value, start, stop, points):
@@ -82,6 +89,20 @@ def value_at(time, value, instant):
     if instant < time[0] or instant > time[-1]:
         raise MeasureError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
     return float(np.interp(instant, time, value))
+
+
+def falling_edge(time, value):
+    """Instant of a waveform's first fall through the midpoint of its range, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    middle = 0.5 * (value.max() + value.min())
+    if not value.max() > value.min():
+        raise MeasureError("a flat waveform has no edge")
+    falls = np.flatnonzero((value[:-1] >= middle) & (value[1:] < middle))
+    if not len(falls):
+        raise MeasureError("the waveform never falls through its midpoint")
+    index = falls[0]
+    share = (value[index] - middle) / (value[index] - value[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
 
 
 def average_error_percent(average, zero_input, amplitude):

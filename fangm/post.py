@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -17,50 +16,42 @@ FILTER_AFTER_S = 0.05      # wake-up filter step is read this long after release
 THD_CYCLES = 10
 GAIN_HZ = 8.0
 GAIN_CYCLES = 8
-GAIN_INPUT_V = 0.1e-3     # piezo tone of benches/gain.sp
 
 
-def release_time(folder):
-    """The release instant that the deck printed as release_s in its log."""
-    log = pathlib.Path(folder, "run.log")
-    if not log.is_file():
-        raise measure.MeasureError(f"{log}: no deck log")
-    found = re.findall(r"(?m)^release_s\s*=\s*(\S+)\s*$", log.read_text())
-    if len(found) != 1:
-        raise measure.MeasureError(f"{log}: expected one release_s line, found {len(found)}")
-    return float(found[0])
+def release_time(wave):
+    """The release instant, where the host's rst pin falls."""
+    return measure.falling_edge(wave["time"], wave["rst"])
 
 
-def averaged(folder, name, release):
-    """Averaged output 25 s after release, its ripple, and the filter amplitude over the 5 s before.
-
-    out still carries ripple at twice the tone, so its level is the mean over the last tone cycle.
-    """
+def averaged(folder, name):
+    """Levels 25 s after release: out's mean and ripple over the last tone cycle, the coupling node's
+    mean less vref over the last 5 s, and the filter amplitude over those 5 s."""
     wave = measure.read_wrdata(pathlib.Path(folder, f"{name}.dat"))
-    end = release + AVERAGE_AFTER_S
-    _, last_cycle = measure.whole_cycles(wave["time"], wave["out"], TONE_HZ, 1, end)
-    amplitude = measure.tone_amplitude(wave["time"], wave["bp"], TONE_HZ, AMPLITUDE_CYCLES, end)
-    return float(last_cycle.mean()), float(np.ptp(last_cycle)), amplitude
+    time = wave["time"]
+    end = release_time(wave) + AVERAGE_AFTER_S
+    _, last_cycle = measure.whole_cycles(time, wave["out"], TONE_HZ, 1, end)
+    _, coupling = measure.whole_cycles(time, wave["cn"] - wave["vref"], TONE_HZ, AMPLITUDE_CYCLES, end)
+    amplitude = measure.tone_amplitude(time, wave["bp"], TONE_HZ, AMPLITUDE_CYCLES, end)
+    return float(last_cycle.mean()), float(np.ptp(last_cycle)), float(coupling.mean()), amplitude
 
 
 def channel_figures(folder, levels):
-    release = release_time(folder)
-    zero, _, _ = averaged(folder, "zero", release)
+    zero, _, coupling_zero, _ = averaged(folder, "zero")
     figures = {"out_zero_mv": 1e3 * zero}
     for level in levels:
-        average, ripple, amplitude = averaged(folder, level, release)
+        average, ripple, coupling, amplitude = averaged(folder, level)
         figures[f"filter_amp_{level}_mv"] = 1e3 * amplitude
         figures[f"out_{level}_mv"] = 1e3 * (average - zero)
         figures[f"out_ripple_{level}_mv"] = 1e3 * ripple
+        figures[f"coupling_shift_{level}_mv"] = 1e3 * (coupling - coupling_zero)
         figures[f"error_{level}_pct"] = measure.average_error_percent(average, zero, amplitude)
     return figures
 
 
 def wakeup_figures(folder):
-    release = release_time(folder)
     wave = measure.read_wrdata(pathlib.Path(folder, "zero.dat"))
     time = wave["time"]
-    early = release + FILTER_AFTER_S
+    early = release_time(wave) + FILTER_AFTER_S
     late = early + AVERAGE_AFTER_S
     settled_filter = measure.value_at(time, wave["bp"], late)
     return {
@@ -79,10 +70,16 @@ def thd_figures(folder):
 
 
 def gain_figures(folder):
-    """Gain at 8 Hz from the last second of a 0.1 mVp tone, after release at 21 ms."""
+    """Gain at 8 Hz of the channel, the preamp and the filter, from the last cycles of a small tone."""
     wave = measure.read_wrdata(pathlib.Path(folder, "gain.dat"))
-    amplitude = measure.tone_amplitude(wave["time"], wave["bp"], GAIN_HZ, GAIN_CYCLES)
-    return {"gain_8hz_db": 20 * math.log10(amplitude / GAIN_INPUT_V), "filter_amp_mv": 1e3 * amplitude}
+    piezo, preamp, filtered = (measure.tone_amplitude(wave["time"], wave[name], GAIN_HZ, GAIN_CYCLES)
+                               for name in ("piezo", "pre_out", "bp"))
+    return {
+        "gain_8hz_db": 20 * math.log10(filtered / piezo),
+        "preamp_8hz_db": 20 * math.log10(preamp / piezo),
+        "filter_8hz_db": 20 * math.log10(filtered / preamp),
+        "filter_amp_mv": 1e3 * filtered,
+    }
 
 
 def band_figures(folder):

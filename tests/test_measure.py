@@ -122,30 +122,69 @@ def test_garbled_file_fails(name):
         measure.read_wrdata(CASES / name)
 
 
+# RELEASE EDGE
+def host_rst(time, release, vdd=2.8, edge=2e-3):
+    """The host's rst pin: up with the supply in 0.5 ms, down through its midpoint at release."""
+    return np.interp(time, [0, 0.5e-3, release - edge / 2, release + edge / 2, time[-1] + 1], [0, vdd, vdd, 0, 0])
+
+
+def test_falling_edge_at_release():
+    time = np.linspace(0, 0.1, 1001)
+    assert measure.falling_edge(time, host_rst(time, 0.0213)) == pytest.approx(0.0213, abs=1e-9)
+
+
+def test_falling_edge_skips_the_rise():
+    time = np.linspace(0, 1, 1001)
+    value = np.interp(time, [0, 0.3, 0.6, 0.601], [0, 1, 1, 0])
+    assert measure.falling_edge(time, value) == pytest.approx(0.6005, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [np.full(101, 0.6), np.linspace(0, 1, 101)])
+def test_falling_edge_missing_fails(value):
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(np.linspace(0, 1, 101), value)
+
+
 # CHANNEL POST
-def synthetic_channel(folder, release, amplitude, gain_error=0.0):
+def synthetic_channel(folder, release, amplitude, gain_error=0.0, coupling_shift=0.0):
     time = np.linspace(0, release + 25.5, 60001)
     phase = 2 * math.pi * 10 * time
     bp = 0.6 + amplitude * np.sin(phase)
-    zero = {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612)}
+    rst, vref = host_rst(time, release), np.full_like(time, 0.6)
+    zero = {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612), "rst": rst,
+            "cn": vref + 1e-4, "vref": vref}
     rise = (1 + gain_error) * 2 / math.pi * amplitude
-    signal = {"time": time, "bp": bp, "out": 0.612 + rise * np.ones_like(time)}
+    signal = {"time": time, "bp": bp, "out": 0.612 + rise * np.ones_like(time), "rst": rst,
+              "cn": vref + 1e-4 + coupling_shift + amplitude * np.sin(phase), "vref": vref}
     write_wave(folder / "zero.dat", zero)
     write_wave(folder / "0p3.dat", signal)
-    (folder / "run.log").write_text(f"release_s = {release}\n")
 
 
 def test_function_post_reads_error(tmp_path, capsys):
-    synthetic_channel(tmp_path, 0.021, 0.028, gain_error=-0.08)
+    synthetic_channel(tmp_path, 0.021, 0.028, gain_error=-0.08, coupling_shift=-0.0007)
     assert post.main(["function", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_pct"]) == pytest.approx(-8.0, abs=0.05)
     assert float(printed["filter_amp_mv"]) == pytest.approx(28.0, rel=1e-3)
+    assert float(printed["coupling_shift_mv"]) == pytest.approx(-0.7, abs=1e-3)
 
 
-def test_post_without_release_line_fails(tmp_path):
+def test_post_reads_the_release_from_rst(tmp_path, capsys):
+    """out steps up 24.9 s after a release at 0.121 s, so only a release read at 0.121 s sees it."""
+    synthetic_channel(tmp_path, 0.121, 0.028)
+    wave = measure.read_wrdata(tmp_path / "0p3.dat")
+    wave["out"] = wave["out"] + 0.01 * (wave["time"] > 25.021)
+    write_wave(tmp_path / "0p3.dat", wave)
+    assert post.main(["function", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_mv"]) == pytest.approx(1e3 * 2 / math.pi * 0.028 + 10, rel=1e-3)
+
+
+def test_post_without_rst_column_fails(tmp_path):
     synthetic_channel(tmp_path, 0.021, 0.028)
-    (tmp_path / "run.log").write_text("no figures here\n")
+    wave = measure.read_wrdata(tmp_path / "0p3.dat")
+    del wave["rst"]
+    write_wave(tmp_path / "0p3.dat", wave)
     assert post.main(["function", "--folder", str(tmp_path)]) == 1
 
 
@@ -160,8 +199,7 @@ def test_wakeup_post_signs(tmp_path, capsys):
     time = np.linspace(0, release + 25.2, 30001)
     bp = 0.6 + 0.004 * np.exp(-(time - release) / 0.2) * (time > release)
     out = 0.612 - 0.002 * (time > release + 1)
-    write_wave(tmp_path / "zero.dat", {"time": time, "bp": bp, "out": out})
-    (tmp_path / "run.log").write_text(f"release_s = {release}\n")
+    write_wave(tmp_path / "zero.dat", {"time": time, "bp": bp, "out": out, "rst": host_rst(time, release)})
     assert post.main(["wakeup", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["filter_step_mv"]) == pytest.approx(4 * math.exp(-0.25), rel=1e-3)
@@ -186,19 +224,26 @@ def test_channel_post_averages_out_over_the_last_cycle(tmp_path, capsys):
     bp = 0.6 + amplitude * np.sin(2 * math.pi * 10 * time)
     level = 0.612 + 2 / math.pi * amplitude
     ripple = 0.004 * np.cos(2 * math.pi * 20 * time)
-    write_wave(tmp_path / "zero.dat", {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612)})
-    write_wave(tmp_path / "0p3.dat", {"time": time, "bp": bp, "out": level + ripple})
-    (tmp_path / "run.log").write_text(f"release_s = {release}\n")
+    rst, vref = host_rst(time, release), np.full_like(time, 0.6)
+    write_wave(tmp_path / "zero.dat", {"time": time, "bp": np.full_like(time, 0.6), "out": np.full_like(time, 0.612),
+                                       "rst": rst, "cn": vref, "vref": vref})
+    write_wave(tmp_path / "0p3.dat", {"time": time, "bp": bp, "out": level + ripple, "rst": rst, "cn": vref,
+                                      "vref": vref})
     assert post.main(["function", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_pct"]) == pytest.approx(0.0, abs=0.05)
     assert float(printed["out_ripple_mv"]) == pytest.approx(8.0, rel=1e-2)
 
 
-def test_gain_post_reads_40_db(tmp_path, capsys):
+def test_gain_post_reads_each_block(tmp_path, capsys):
     time = np.linspace(0, 2.021, 40001)
-    bp = 0.6 + 100 * post.GAIN_INPUT_V * np.sin(2 * math.pi * post.GAIN_HZ * time) + 0.002 * time
-    write_wave(tmp_path / "gain.dat", {"time": time, "bp": bp})
+    phase = 2 * math.pi * post.GAIN_HZ * time
+    piezo = 1e-4 * np.sin(phase)
+    pre_out = 0.6 + 112.2 * 1e-4 * np.sin(phase - 0.1)
+    bp = 0.6 + 100 * 1e-4 * np.sin(phase - 0.7) + 0.002 * time
+    write_wave(tmp_path / "gain.dat", {"time": time, "piezo": piezo, "pre_out": pre_out, "bp": bp})
     assert post.main(["gain", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_8hz_db"]) == pytest.approx(40.0, abs=0.01)
+    assert float(printed["preamp_8hz_db"]) == pytest.approx(41.0, abs=0.01)
+    assert float(printed["filter_8hz_db"]) == pytest.approx(-1.0, abs=0.01)
