@@ -10,21 +10,17 @@ rpd pd_host pd 10k
 rpdb pdb_host pdb 10k
 rrst rst_host rst 10k
 rrstb rstb_host rstb 10k
-ib1 ib1 0 10n
-ib2 ib2 0 10n
-ib3 ib3 0 10n
-ib4 ib4 0 10n
-vref vref 0 0.6
-vin source 0 dc 0.6 ac 1
+.include benches/bias.spice
+evref vref 0 vcm 0 1
+vin source vcm_copy dc 0 ac 1
 rin source in 10k
 .include cells/filter.spice
-xfilter vdd vss in out lp vref ib1 ib2 ib3 ib4 pd pdb rst rstb filter
+xfilter vdd vss in out lp vref ib_f1 ib_f2 ib_f3 ib_f4 pd pdb rst rstb filter
 
 * rectifier input, its coupling node held near vref
 ccouple out coupling 10p
 ccn coupling 0 0.2p
-rcn coupling vcn 1T
-vcn vcn 0 0.6
+rcn coupling vref 1T
 
 .control
 set num_threads=1

@@ -19,29 +19,42 @@ vi7 load ib7 0
 
 .control
 set num_threads=1
-save i(vi1) v(vcm)
+save i(vi1) i(vi2) v(vcm)
 tran 10u 60m 0 20u
-meas tran iramp find i(vi1) at=5m
-meas tran iset find i(vi1) at=19m
-meas tran irel find i(vi1) at=35m
-meas tran ifinal find i(vi1) at=59m
 meas tran vcm_v find v(vcm) at=19m
-if iramp = 0 | iset = 0 | vcm_v = 0 | irel = 0 | ifinal = 0
-  echo "startup: a measure failed"
+if vcm_v = 0
+  echo "startup: the vcm measure failed"
   quit 1
 end
-let ratio_ramp = iramp/iset
-let ratio_release = irel/ifinal
-let worse = ratio_ramp
-if abs(ratio_release - 1) > abs(ratio_ramp - 1)
-  let worse = ratio_release
-end
-let iref_na = ifinal*1e9
 let vcm_mv = vcm_v*1e3
-echo "iref_ratio = $&worse"
-echo "ratio_ramp = $&ratio_ramp"
-echo "ratio_release = $&ratio_release"
-echo "iref_na = $&iref_na"
 echo "vcm_mv = $&vcm_mv"
+
+* PTAT OUTPUT AND FILTER OUTPUT
+let worse = 1
+foreach sink vi1 vi2
+  let iramp = 0
+  let iset = 0
+  let irel = 0
+  let ifinal = 0
+  meas tran iramp find i($sink) at=5m
+  meas tran iset find i($sink) at=19m
+  meas tran irel find i($sink) at=35m
+  meas tran ifinal find i($sink) at=59m
+  if iramp = 0 | iset = 0 | irel = 0 | ifinal = 0
+    echo "startup: a measure of $sink failed"
+    quit 1
+  end
+  let ratio_ramp = iramp/iset
+  let ratio_release = irel/ifinal
+  if abs(ratio_ramp - 1) > abs(worse - 1)
+    let worse = ratio_ramp
+  end
+  if abs(ratio_release - 1) > abs(worse - 1)
+    let worse = ratio_release
+  end
+  let iref_na = ifinal*1e9
+  echo "$sink: ratio_ramp = $&ratio_ramp, ratio_release = $&ratio_release, settled $&iref_na nA"
+end
+echo "iref_ratio = $&worse"
 .endc
 .end
