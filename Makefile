@@ -1,19 +1,35 @@
 CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+DRAWN := ota_bd
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all deps netlists run test pytest signoff block clean
+.PHONY: all deps netlists layout plots run test pytest signoff block clean
 
 all: netlists
 
-netlists: $(SIM_NETLISTS)
+netlists: deps $(SIM_NETLISTS)
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
 build/sim/%.spice: cells/%.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py $< $@
+
+# drawn cells are simulated from their extraction, with the res_xhigh_po coefficient restored
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/ota_bd.gds: layout/ota_bd.py
+	$(PYTHON) layout/ota_bd.py $@
+
+build/extracted/ota_bd.spice: build/gds/ota_bd.gds cells/ota_bd.spice signoff/ota_bd.toml
+	signoff extract signoff/ota_bd.toml ota_bd
+
+build/sim/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
+	$(PYTHON) scripts/sim_netlist.py $< $@
+
+plots: build/gds/ota_bd.gds
+	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png
 
 # whole channel at typical, with its plot
 run: deps netlists

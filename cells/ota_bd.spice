@@ -48,25 +48,4 @@ xcp pg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.
 xcn1 d1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xcn2 d2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* WIRE ESTIMATES
-cw1 ibias vss 10f
-cw2 s1 vss 5f
-cw3 s2 vss 5f
-cw4 d1 vss 8f
-cw5 d2 vss 8f
-cw6 pg vss 4f
-cw15 c3 vss 1f
-cw16 c4 vss 1f
-cw17 vc vss 2f
-cw18 v1 vss 1f
-cw7 n3a vss 1f
-cw8 n3b vss 1f
-cw11 n4a vss 1f
-cw12 n4b vss 1f
-cw9 n3c vss 1f
-cw10 n3d vss 1f
-cw13 n4c vss 1f
-cw14 n4d vss 1f
-cw19 n3e vss 1f
-cw20 n4e vss 1f
 .ends

@@ -10,7 +10,7 @@ import sys
 # benches/xhigh_tc.spice sets from the run's temperature, and a floating current source copies the
 # thermal noise of a plain resistor of the same value. Neither changes DC or transient results, and the
 # schematic in cells/ stays as drawn.
-INSTANCE = re.compile(r"(?i)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po\b")
+INSTANCE = re.compile(r"(?i)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po(_0p35)?\b")
 NUMBER = r"([0-9.]+(?:e[-+]?[0-9]+)?)"
 LENGTH = re.compile(rf"(?i)(\bl\s*=\s*){NUMBER}\b")
 WIDTH = re.compile(rf"(?i)\bw\s*=\s*{NUMBER}\b")
@@ -32,15 +32,18 @@ def convert(text):
             lines.append(line)
             continue
         length, width = LENGTH.search(line), WIDTH.search(line)
-        if not length or not width:
+        # the fixed-width device that Magic extracts carries no w
+        fixed = instance.group(5) is not None
+        if not length or bool(width) == fixed:
             raise ValueError(f"res_xhigh_po without numeric w and l: {line.strip()}")
+        body_width = 0.35 if fixed else float(width.group(1))
         value = float(length.group(2))
         scaled = f"{length.group(1)}{{({value:g} - {END_LENGTH})*xhigh_tcf + {END_LENGTH}}}"
         lines.append(line[:length.start()] + scaled + line[length.end():])
 
         name, r0, r1 = instance.group(1), instance.group(2), instance.group(3)
         noise = f"{name}_noise"
-        lines.append(f"R{noise} {noise} 0 {body_resistance(float(width.group(1)), value)}")
+        lines.append(f"R{noise} {noise} 0 {body_resistance(body_width, value)}")
         lines.append(f"V{noise} {noise} 0 0")
         lines.append(f"F{noise} {r0} {r1} V{noise} 1")
     return "\n".join(lines) + "\n"

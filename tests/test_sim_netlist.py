@@ -17,6 +17,19 @@ def test_body_length_scaled_and_noise_added():
     assert lines[4] == "Fxr1_noise a b Vxr1_noise 1"
 
 
+def test_extracted_fixed_width_resistor():
+    text = ".subckt ota_bd a b vss\nX0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=235\n.ends\n"
+    lines = sim_netlist.convert(text).splitlines()
+    assert lines[1] == "X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l={(235 - 0.0592)*xhigh_tcf + 0.0592}"
+    assert lines[2].endswith("/(0.35 - 0.056 + 2*sw_polycd - 0.022848)}")
+    assert lines[4] == "FX0_noise a b VX0_noise 1"
+
+
+def test_fixed_width_resistor_with_a_width_fails():
+    with pytest.raises(ValueError):
+        sim_netlist.convert("X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 w=0.69 l=235\n")
+
+
 def test_other_devices_untouched():
     text = ".subckt cell a b\nxm1 a b a a sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n"
     assert sim_netlist.convert(text) == text
