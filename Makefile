@@ -16,7 +16,8 @@ deps:
 build/sim/%.spice: cells/%.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py $< $@
 
-# drawn cells are simulated from their extraction, with the res_xhigh_po coefficient restored
+# drawn cells are simulated from their extraction, with each serpentine joined into one resistor and
+# the res_xhigh_po coefficient restored
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/ota_bd.gds: layout/ota_bd.py
@@ -26,7 +27,7 @@ build/extracted/ota_bd.spice: build/gds/ota_bd.gds cells/ota_bd.spice signoff/ot
 	signoff extract signoff/ota_bd.toml ota_bd
 
 build/sim/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
-	$(PYTHON) scripts/sim_netlist.py $< $@
+	$(PYTHON) scripts/sim_netlist.py --merge-series $< $@
 
 plots: build/gds/ota_bd.gds
 	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png

@@ -49,15 +49,100 @@ def convert(text):
     return "\n".join(lines) + "\n"
 
 
+SEGMENT = re.compile(r"(?i)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_xhigh_po_0p35)\s+l=([0-9.eE+-]+)\s*$")
+CAPACITOR = re.compile(r"(?i)^\s*(c\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
+
+
+def merge_series(text):
+    """Join the extracted segments of each res_xhigh_po serpentine into one resistor.
+
+    A net that only two segments and some capacitors reach is inside a serpentine. Its capacitors
+    to other nets are split in halves onto the two ends of the joined resistor, and those between
+    two inner nets of the same resistor are dropped. Each serpentine would otherwise cost hundreds
+    of behavioural resistors in every channel run.
+    """
+    lines = text.splitlines()
+    ports = set()
+    touches = {}
+    segments = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        elif SEGMENT.match(line):
+            found = SEGMENT.match(line)
+            segments[index] = (found.group(2), found.group(3), found.group(4), float(found.group(6)))
+            for net in found.group(2, 3):
+                touches.setdefault(net, []).append(("segment", index))
+        elif CAPACITOR.match(line):
+            for net in CAPACITOR.match(line).group(2, 3):
+                touches.setdefault(net, []).append(("capacitor", index))
+        elif words[0][0].lower() in "xrcmdvief":
+            for net in words[1:]:
+                if "=" in net:
+                    break
+                touches.setdefault(net, []).append(("other", index))
+
+    def inner(net):
+        kinds = [kind for kind, _ in touches.get(net, [])]
+        return net not in ports and kinds.count("segment") == 2 and "other" not in kinds
+
+    drop, extra, seen = set(), [], set()
+    for start, (first_end, second_end, body, _) in segments.items():
+        if start in seen or (inner(first_end) and inner(second_end)):
+            continue
+        # walk from an outer end through inner nets
+        end = second_end if inner(first_end) else first_end
+        chain, nets, index = [], [], start
+        while True:
+            seen.add(index)
+            chain.append(index)
+            a, b, _, _ = segments[index]
+            far = b if a == end else a
+            if not inner(far):
+                break
+            nets.append(far)
+            index = next(other for kind, other in touches[far] if kind == "segment" and other != index)
+            end = far
+        if len(chain) == 1:
+            continue
+        first, last = (first_end if not inner(first_end) else second_end), far
+        length = sum(segments[index][3] for index in chain)
+        drop.update(chain)
+        extra.append(f"{SEGMENT.match(lines[chain[0]]).group(1)} {first} {last} {body} "
+                     f"sky130_fd_pr__res_xhigh_po_0p35 l={length:.6g}")
+        inside = set(nets)
+        for net in nets:
+            for kind, index in touches[net]:
+                if kind != "capacitor" or index in drop:
+                    continue
+                drop.add(index)
+                name, a, b, value = CAPACITOR.match(lines[index]).groups()
+                other = b if a == net else a
+                if other in inside:
+                    continue
+                for side, end_net in (("a", first), ("b", last)):
+                    extra.append(f"{name}{side} {end_net} {other} {float(value) / 2:.6g}")
+    kept = [line for index, line in enumerate(lines) if index not in drop]
+    closing = max(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
+    return "\n".join(kept[:closing] + extra + kept[closing:]) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=pathlib.Path)
     parser.add_argument("target", type=pathlib.Path)
+    parser.add_argument("--merge-series", action="store_true",
+                        help="join serpentine segments of an extracted netlist")
     arguments = parser.parse_args()
     text = arguments.source.read_text()
     if ".subckt" not in text.lower():
         sys.exit(f"{arguments.source}: no .subckt")
     arguments.target.parent.mkdir(parents=True, exist_ok=True)
+    if arguments.merge_series:
+        text = merge_series(text)
     arguments.target.write_text(convert(text))
 
 

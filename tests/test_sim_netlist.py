@@ -30,6 +30,37 @@ def test_fixed_width_resistor_with_a_width_fails():
         sim_netlist.convert("X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 w=0.69 l=235\n")
 
 
+SERPENTINE = """.subckt ota_bd s1 vss g
+X0 s1 n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+X1 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+X2 n2 s2 vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+X3 s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+C0 n1 vss 2e-16
+C1 n1 n2 1e-16
+C2 n2 g 4e-16
+C3 s2 vss 1e-15
+.ends
+"""
+
+
+def test_serpentine_joined_with_its_capacitors_at_the_ends():
+    lines = sim_netlist.merge_series(SERPENTINE).splitlines()
+    resistors = [line for line in lines if "res_xhigh_po_0p35" in line]
+    assert resistors == ["X0 s1 s2 vss sky130_fd_pr__res_xhigh_po_0p35 l=25"]
+    assert "C0a s1 vss 1e-16" in lines and "C0b s2 vss 1e-16" in lines
+    assert "C2a s1 g 2e-16" in lines and "C2b s2 g 2e-16" in lines
+    assert not any(line.startswith("C1") for line in lines)
+    assert "C3 s2 vss 1e-15" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_serpentine_net_that_a_transistor_reaches_is_kept():
+    text = SERPENTINE.replace("X3 s2 g vss vss", "X3 n1 g vss vss")
+    resistors = [line for line in sim_netlist.merge_series(text).splitlines() if "res_xhigh_po_0p35" in line]
+    assert resistors == ["X0 s1 n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10",
+                         "X1 n1 s2 vss sky130_fd_pr__res_xhigh_po_0p35 l=15"]
+
+
 def test_other_devices_untouched():
     text = ".subckt cell a b\nxm1 a b a a sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n"
     assert sim_netlist.convert(text) == text
