@@ -6,13 +6,9 @@ xbias_off ibias pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5
 xtail_in tail_in ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA each side
 xtail_fb tail_fb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xcasc_src ncasc ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA cascode bias
-xcasc_d1 ncasc ncasc ncasc_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ two diodes, about 1 V
-xcasc_d2 ncasc_mid ncasc_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xcasc_d ncasc ncasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5 $ 1/8 of a mirror, 0.15 V of headroom
 xcasc_off ncasc pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ pd clamp
 xbuf_tail btail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2 ad=1 as=1 pd=5 ps=5 $ 4 nA obuf tail
-xdg_src dgsink ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA for the replica sink
-xdg_d dgsink dgsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=10 as=10 pd=41 ps=41 $ W/L 1000 times the sink
-xdg_off dgsink pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ pd clamp
 
 * DEGENERATED INPUT PAIR
 * Each bulk goes to the partner's source, which adds to the source degeneration and brings
@@ -25,49 +21,85 @@ xload_fb drain_fb drain_fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 a
 
 * OUTPUT CURRENT
 xmir_fb pfold_low drain_fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
-xmir_fb_c pfold ncasc pfold_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21 $ drain near node n
+xmir_fb_c pfold ncasc pfold_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21 $ both mirrors cascoded, n sits at 0.5 to 0.8 V
 xfold_d pmid_d pfold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
 xfold_dc pfold ibias pmid_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81 $ wide-swing cascode
 xfold_o pmid_o pfold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
 xfold_oc n ibias pmid_o vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
-xmir_in n drain_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
-xfold_off pfold pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ pd clamp
+xmir_in nlow drain_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
+xmir_in_c n ncasc nlow vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21 $ matches xmir_fb_c
+xfold_off pfold pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ pd clamp, long for leakage
 
 * CURRENT DIVIDER
-* The output current splits between one branch of ten series units into cavg and 54
-* parallel units into out. out follows cavg, so both branches end at the same voltage and
-* the split is 1:540 whatever the operating point. Junctions on cavg sit in the n-well at out.
-* The unit gates sit one replica Vsg below out, so a saturated unit passes about 2 pA at
-* every corner and output level. Gates at vss make the units ten times stronger at
-* fast_hot, where obuf's 1/gm against the dump branch then cuts the ratio to about 130.
-xdg_rep dg dg out out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11 $ one unit at 2 pA
-xdg_sink1 dg dgsink dgs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ six in series, 1/1000 of 2 nA
-xdg_sink2 dgs1 dgsink dgs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_sink3 dgs2 dgsink dgs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_sink4 dgs3 dgsink dgs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_sink5 dgs4 dgsink dgs5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_sink6 dgs5 dgsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_rst dg rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, off leakage under the sink
-xdiv1 div1 dg n out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11 $ 1/540 branch, 10 in series
-xdiv2 div2 dg div1 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv3 div3 dg div2 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv4 div4 dg div3 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv5 div5 dg div4 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv6 div6 dg div5 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv7 div7 dg div6 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv8 div8 dg div7 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv9 div9 dg div8 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdiv10 cavg dg div9 out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=2.5 as=2.5 pd=11 ps=11
-xdump out dg n out sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 m=54 ad=2.5 as=2.5 pd=11 ps=11 $ 54 in parallel
-xfast cavg fastb n out sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ bypass in fast mode
+* The output current splits between ten series units into cavg and 43 parallel units into
+* dump, which the dump follower holds at cavg, so the split is 1:430 at any current and level.
+* The units are NMOS in one isolated p-well at out, so their junctions on cavg sit at zero bias,
+* and their gates sit one replica Vgs above out. A unit saturates at the replica current K only
+* while the OTA sources, where 43 K = 1.7 nA covers the 0.9 nA peak of a 113 mVp input.
+xdg_src1 dgs1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ twenty in series, K = 40 pA
+xdg_src2 dgs2 ibias dgs1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src3 dgs3 ibias dgs2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src4 dgs4 ibias dgs3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src5 dgs5 ibias dgs4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src6 dgs6 ibias dgs5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src7 dgs7 ibias dgs6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src8 dgs8 ibias dgs7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src9 dgs9 ibias dgs8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src10 dgs10 ibias dgs9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src11 dgs11 ibias dgs10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src12 dgs12 ibias dgs11 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src13 dgs13 ibias dgs12 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src14 dgs14 ibias dgs13 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src15 dgs15 ibias dgs14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src16 dgs16 ibias dgs15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src17 dgs17 ibias dgs16 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src18 dgs18 ibias dgs17 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src19 dgs19 ibias dgs18 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_src20 dg ibias dgs19 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdg_rep dg dg out out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ one unit, isolated p-well
+* K alone would take a quarter second to charge the unit gates from power-up, so rst adds 2 nA,
+* which parks dg about 0.15 V above its run level and keeps the release step on cavg small.
+xdg_boost dgb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA during rst
+xdg_sw dg rstb dgb vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, off leakage far under K
+xdiv1 n dg div1 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 1/430 branch, 10 in series
+xdiv2 div1 dg div2 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv3 div2 dg div3 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv4 div3 dg div4 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv5 div4 dg div5 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv6 div5 dg div6 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv7 div6 dg div7 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv8 div7 dg div8 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv9 div8 dg div9 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv10 div9 dg cavg out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdump n dg dump out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=43 mult=43 ad=0.5 as=0.5 pd=3 ps=3 $ 43 in parallel, tau 3 to 7 s over the corners
+xfast n fast cavg out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ bypass in fast mode
+
+* DUMP FOLLOWER
+* Two stages, so that dump stays within about 0.1 mV of cavg at the ripple's peak current.
+* The second stage runs at the load's current density, which zeroes the systematic offset, and
+* its 3 nA source stays under the OTA's 4 nA tail. Otherwise, with cavg above the input range,
+* the follower could feed the OTA's whole sink current and hold cavg there.
+xdf_tail dtail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2 ad=1 as=1 pd=5 ps=5 $ 4 nA tail
+xdf_a ddiode dump dtail dtail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+xdf_b dgate cavg dtail dtail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+xdf_ld ddiode ddiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5 $ long for gain
+xdf_lo dgate ddiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
+xdf_sink dump dgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=1.5 as=1.5 pd=6 ps=6 $ load density at 3 nA
+xdf_src dump ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=1.5 as=1.5 pd=6 ps=6 $ 3 nA
+xdf_comp dcomp dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, 1 pF
+xdf_null dgate dcomp vss sky130_fd_pr__res_xhigh_po w=0.35 l=2040 $ 15 MOhm, over 1/gm of the sink
+* The pd clamps come as a matched long pair, because a short one alone leaked 34 pA into
+* dgate at fast_hot, which is a 1 mV offset on dump.
+xdf_off dgate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ pd clamp
+xdf_off_d ddiode pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ matches xdf_off
 
 * AVERAGING CAPACITOR
 xcavg1 cavg vss sky130_fd_pr__cap_mim_m3_1 w=194 l=194 $ 75 pF
 xcavg2 cavg vss sky130_fd_pr__cap_mim_m3_2 w=194 l=194 $ 75 pF, stacked
-* The precharge switch is a T so that its junction on cavg sees out, which sits within a
-* millivolt of cavg, rather than vref. A single switch leaked 23 fA at fast_hot.
+* rst ties cavg to in, which Rout holds at the rectifier's zero-input level. The switch is a T so
+* that its junction on cavg sees out, within a millivolt of cavg, in run mode.
 xrst_a cavg rst rmid rmid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ isolated p-well at rmid
-xrst_b rmid rst vref vref sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ isolated p-well at vref
+xrst_b rmid rst in in sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ isolated p-well at in
 xrst_hold rmid rstb out rmid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds rmid at out in run
 
 * OBUF
@@ -83,16 +115,22 @@ cw_drain_in drain_in vss 2f
 cw_drain_fb drain_fb vss 2f
 cw_pfold pfold vss 2f
 cw_pfold_low pfold_low vss 2f
+cw_nlow nlow vss 2f
 cw_pmid_d pmid_d vss 2f
 cw_pmid_o pmid_o vss 2f
-cw_n n vss 2f
+cw_n n vss 5f
 cw_ncasc ncasc vss 2f
-cw_ncasc_mid ncasc_mid vss 2f
 cw_btail btail vss 2f
 cw_bdiode bdiode vss 2f
 cw_cavg cavg vss 10f
 cw_rmid rmid vss 1f
-cw_dg dg vss 3f
-cw_dgsink dgsink vss 2f
-cw_dgs dgs3 vss 1f
+cw_dg dg vss 5f
+cw_dgb dgb vss 1f
+cw_dgs dgs10 vss 1f
+cw_div div5 vss 1f
+cw_dump dump vss 5f
+cw_dtail dtail vss 2f
+cw_ddiode ddiode vss 2f
+cw_dgate dgate vss 2f
+cw_dcomp dcomp vss 2f
 .ends
