@@ -139,10 +139,12 @@ foreach name $names
   let error_pct = 100*((in_mean - in_low + offset - offset_zero)/(2/pi*amplitude) - 1)
   let amplitude_mv = 1000*amplitude
   let ripple_mv = 1000*(out_high - out_low)
+  let shape_pct = 100*((in_mean - in_low)/(2/pi*amplitude) - 1)
   let settle_mv = 1000*(in_mean + offset - late)
   echo "averager_amplitude_mv_$name = $&amplitude_mv"
   echo "averager_error_pct_$name = $&error_pct"
   echo "averager_left_to_settle_mv_$name = $&settle_mv"
+  echo "averager_input_shape_pct_$name = $&shape_pct"
   if index = 0
     echo "averager_ripple_mv = $&ripple_mv"
   end

@@ -33,8 +33,9 @@ xfold_off pfold pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0
 * CURRENT DIVIDER
 * The output current splits between ten series units into cavg and 43 parallel units into
 * dump, which the dump follower holds at cavg, so the split is 1:430 at any current and level.
-* The units are NMOS in one isolated p-well at out, so their junctions on cavg sit at zero bias,
-* and their gates sit one replica Vgs above out. A unit saturates at the replica current K only
+* The units are NMOS in one isolated p-well at dump, so their junctions on cavg sit at zero bias,
+* and their gates sit one replica Vgs above dump. A p-well at out put obuf's millivolt of offset
+* across eleven junctions on cavg and its inner nodes, 23 fA at 70 C. A unit saturates at the replica current K only
 * while the OTA sources, where 43 K = 1.7 nA covers the 0.9 nA peak of a 113 mVp input.
 xdg_src1 dgs1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ twenty in series, K = 40 pA
 xdg_src2 dgs2 ibias dgs1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -56,23 +57,19 @@ xdg_src17 dgs17 ibias dgs16 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21
 xdg_src18 dgs18 ibias dgs17 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdg_src19 dgs19 ibias dgs18 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdg_src20 dg ibias dgs19 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xdg_rep dg dg out out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ one unit, isolated p-well
-* K alone would take a quarter second to charge the unit gates from power-up, so rst adds 2 nA,
-* which parks dg about 0.15 V above its run level and keeps the release step on cavg small.
-xdg_boost dgb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 2 nA during rst
-xdg_sw dg rstb dgb vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, off leakage far under K
-xdiv1 n dg div1 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 1/430 branch, 10 in series
-xdiv2 div1 dg div2 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv3 div2 dg div3 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv4 div3 dg div4 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv5 div4 dg div5 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv6 div5 dg div6 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv7 div6 dg div7 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv8 div7 dg div8 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv9 div8 dg div9 out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdiv10 div9 dg cavg out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xdump n dg dump out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=43 mult=43 ad=0.5 as=0.5 pd=3 ps=3 $ 43 in parallel, tau 3 to 7 s over the corners
-xfast n fast cavg out sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ bypass in fast mode
+xdg_rep dg dg dump dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ one unit, isolated p-well
+xdiv1 n dg div1 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 1/430 branch, 10 in series
+xdiv2 div1 dg div2 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv3 div2 dg div3 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv4 div3 dg div4 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv5 div4 dg div5 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv6 div5 dg div6 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv7 div6 dg div7 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv8 div7 dg div8 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv9 div8 dg div9 dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdiv10 div9 dg cavg dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xdump n dg dump dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=43 mult=43 ad=0.5 as=0.5 pd=3 ps=3 $ 43 in parallel, tau 3 to 7 s over the corners
+xfast n fast cavg dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ bypass in fast mode
 
 * DUMP FOLLOWER
 * Two stages, so that dump stays within about 0.1 mV of cavg at the ripple's peak current.
@@ -97,10 +94,10 @@ xdf_off_d ddiode pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0
 xcavg1 cavg vss sky130_fd_pr__cap_mim_m3_1 w=194 l=194 $ 75 pF
 xcavg2 cavg vss sky130_fd_pr__cap_mim_m3_2 w=194 l=194 $ 75 pF, stacked
 * rst ties cavg to in, which Rout holds at the rectifier's zero-input level. The switch is a T so
-* that its junction on cavg sees out, within a millivolt of cavg, in run mode.
+* that its junction on cavg sees dump, within 0.1 mV of cavg, in run mode.
 xrst_a cavg rst rmid rmid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ isolated p-well at rmid
 xrst_b rmid rst in in sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ isolated p-well at in
-xrst_hold rmid rstb out rmid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds rmid at out in run
+xrst_hold rmid rstb dump rmid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds rmid at dump in run
 
 * OBUF
 xob_a bdiode cavg btail btail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
@@ -125,7 +122,6 @@ cw_bdiode bdiode vss 2f
 cw_cavg cavg vss 10f
 cw_rmid rmid vss 1f
 cw_dg dg vss 5f
-cw_dgb dgb vss 1f
 cw_dgs dgs10 vss 1f
 cw_div div5 vss 1f
 cw_dump dump vss 5f
