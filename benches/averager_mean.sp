@@ -68,9 +68,9 @@ xrin_copy signal sense 0 sky130_fd_pr__res_xhigh_po w=0.35 l={(678 - 0.0592)*xhi
 vsense sense 0 0
 fsignal 0 in vsense 1
 
-* Gear integration, as in the channel decks: with trapezoidal steps Newton accepted a state with
+* Gear and a tenfold reltol, as in the channel decks: at the default reltol Newton accepted a state with
 * dump at 3.2 V on a 2.0 V supply at slow_cold.
-.option method=gear
+.option method=gear reltol=1e-4
 
 xdut block_vdd 0 in out vref ib_avg pd_i pdb_i rst_i rstb_i fast_i fastb_i averager
 cadc out 0 10p
@@ -78,7 +78,7 @@ cadc out 0 10p
 .control
 set num_threads=1
 save v(in) v(out) v(xdut.cavg) i(vsupply)
-tran 0.2m $&stop 0 0.5m uic
+tran 0.5m $&stop 0 1m uic
 let gap = v(in) - v(xdut.cavg)
 let cavg = v(xdut.cavg)
 

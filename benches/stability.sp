@@ -27,7 +27,9 @@ xpre vdd 0 inp pre_out drive vcm ib_pre pd pdb pre_rst pre_rstb preamp_core
 xpre_cell 0 0 0 0 0 0 0 0 0 0 preamp
 
 * AVERAGER
-* The follower feeds cavg straight back to its own input, so T = H/(1 - H) with H = cavg/in.
+* The follower feeds cavg straight back to its own input, so T = H/(1 - H) with H = cavg/in. The
+* dump follower is a unity follower of cavg and is measured the same way, with rst tying cavg to
+* in: the OTA then sees no input and puts no current through the divider into dump.
 eavg_in avg_mid 0 vcm 0 1
 vavg_in avg_in avg_mid dc 20m ac 1
 vavg_fast avg_fast 0 0
@@ -62,7 +64,7 @@ set num_threads=1
 
 * PREAMP IN PRECHARGE
 * Precharge goes first, because its operating point converges at every corner and then seeds run mode.
-save drive pre_out vinject#branch xavg.cavg avg_in xrect.x xrect.cn vref vcm_copy rect_vcm
+save drive pre_out vinject#branch xavg.cavg xavg.dump avg_in xrect.x xrect.cn vref vcm_copy rect_vcm
 alter vinject ac = 1
 ac dec 20 0.1 1meg
 set pre_plot_v = $curplot
@@ -113,7 +115,29 @@ if pm_avg_fast < worst_avg
 end
 echo "averager_fast_crossover_hz = $&ffast"
 echo "averager_fast_pm_deg = $&pm_avg_fast"
+
+* AVERAGER DUMP FOLLOWER
+set worst_avg_keep = $&worst_avg
+alter vavg_fast dc = 0
+alter vavg_fastb dc = @vsup[dc]
+alter vavg_rst dc = @vsup[dc]
+alter vavg_rstb dc = 0
+ac dec 20 1 1meg
+let worst_avg = $worst_avg_keep
+let tdump = v(xavg.dump)/(v(xavg.cavg) - v(xavg.dump))
+let mdump = mag(tdump)
+let phdump = cph(tdump)*180/pi
+meas ac fdump when mdump=1 fall=1
+meas ac pdump find phdump at=$&fdump
+let pm_dump = 180 + pdump
+if pm_dump < worst_avg
+  let worst_avg = pm_dump
+end
+echo "averager_dump_crossover_hz = $&fdump"
+echo "averager_dump_pm_deg = $&pm_dump"
 echo "averager_pm_deg = $&worst_avg"
+alter vavg_rst dc = 0
+alter vavg_rstb dc = @vsup[dc]
 alter vavg_in acmag = 0
 
 * PREAMP IN RUN

@@ -12,10 +12,10 @@ xbuf_tail btail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2 ad=1 as=1
 
 * DEGENERATED INPUT PAIR
 * Each bulk goes to the partner's source, which adds to the source degeneration and brings
-* the transconductance to about 21 nS from 2 nA a side.
+* the transconductance to about 15 nS from 2 nA a side.
 xin_a drain_in in tail_in tail_fb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
 xin_b drain_fb cavg tail_fb tail_in sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
-xdegen tail_in tail_fb vss sky130_fd_pr__res_xhigh_po w=0.35 l=6800 $ 50 MOhm, tau 5 s
+xdegen tail_in tail_fb vss sky130_fd_pr__res_xhigh_po w=0.35 l=6800 $ 50 MOhm
 xload_in drain_in drain_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
 xload_fb drain_fb drain_fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=5 as=5 pd=21 ps=21
 
@@ -33,10 +33,10 @@ xfold_off pfold pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0
 * CURRENT DIVIDER
 * The output current splits between ten series units into cavg and 43 parallel units into
 * dump, which the dump follower holds at cavg, so the split is 1:430 at any current and level.
-* The units are NMOS in one isolated p-well at dump, so their junctions on cavg sit at zero bias,
-* and their gates sit one replica Vgs above dump. A p-well at out put obuf's millivolt of offset
-* across eleven junctions on cavg and its inner nodes, 23 fA at 70 C. A unit saturates at the replica current K only
-* while the OTA sources, where 43 K = 1.7 nA covers the 0.9 nA peak of a 113 mVp input.
+* The units are NMOS with their gates one replica Vgs above dump, so a unit saturates at the
+* replica current K only while the OTA sources, and 43 K = 1.7 nA covers the 0.9 nA peak of a
+* 113 mVp input. Their isolated p-well sits at dump, so the junctions on cavg and on the inner
+* nodes see zero bias. A p-well at out put obuf's offset across them, 23 fA on cavg at 70 C.
 xdg_src1 dgs1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ twenty in series, K = 40 pA
 xdg_src2 dgs2 ibias dgs1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xdg_src3 dgs3 ibias dgs2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -72,7 +72,7 @@ xdump n dg dump dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=43 mult=43 ad=0.5 as
 xfast n fast cavg dump sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ bypass in fast mode
 
 * DUMP FOLLOWER
-* Two stages, so that dump stays within about 0.1 mV of cavg at the ripple's peak current.
+* Two stages, so that dump stays within about 1 mV of cavg at the ripple's peak current.
 * The second stage runs at the load's current density, which zeroes the systematic offset, and
 * its 3 nA source stays under the OTA's 4 nA tail. Otherwise, with cavg above the input range,
 * the follower could feed the OTA's whole sink current and hold cavg there.
@@ -83,8 +83,8 @@ xdf_ld ddiode ddiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=
 xdf_lo dgate ddiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
 xdf_sink dump dgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=1.5 as=1.5 pd=6 ps=6 $ load density at 3 nA
 xdf_src dump ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=1.5 as=1.5 pd=6 ps=6 $ 3 nA
-xdf_comp dcomp dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, 1 pF
-xdf_null dgate dcomp vss sky130_fd_pr__res_xhigh_po w=0.35 l=2040 $ 15 MOhm, over 1/gm of the sink
+xdf_comp dcomp dump sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ miller, 3 pF
+xdf_null dgate dcomp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4080 $ 30 MOhm, over 1/gm of the sink down to 1 nA
 * The pd clamps come as a matched long pair, because a short one alone leaked 34 pA into
 * dgate at fast_hot, which is a 1 mV offset on dump.
 xdf_off dgate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ pd clamp
