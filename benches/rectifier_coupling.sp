@@ -34,6 +34,15 @@ cw4 vcm 0 40f
 cw5 vref 0 60f
 cadc out 0 10p
 
+* The resistors' nodes and the rectifier's amplifier start near their levels at rest, so the
+* operating point converges without the transient fallback.
+.nodeset v(vref)=0.6 v(xrect.x)=0.6 v(xrect.mid)=0.6 v(rect_out)=0.61 v(xrect.omid)=0.605
++ v(xrect.amp)=0.675 v(xrect.dio)=0.67 v(xrect.tail)=1.39 v(xrect.bgate)=0.57 v(xrect.bdiode)=0.57
++ v(xrect.btail)=1.44 v(xrect.bcomp_rst)=0.57 v(xrect.prg)=0.885 v(xrect.nref)=1.26 v(xrect.ncasc)=0.6
++ v(xrect.skg)=0.63 v(xrect.dio_s)=0.083 v(xrect.amp_s)=0.083 v(xrect.steer_s)=0.086
++ v(xrect.steer_c)=0.475 v(xrect.ncg)=1.29 v(xrect.ncg_low)=0.55 v(xrect.ncopy)={vdd - 0.83}
++ v(xrect.cn)=0.6 v(bp)=0.6 v(lp)=0.6
+
 .control
 set num_threads=1
 let thd = -1

@@ -52,6 +52,13 @@ xrect vdd 0 rect_in rect_out vref rect_vcm ib_rect pd pdb rect_rst rect_rstb rec
 crect_load rect_out 0 10p
 vforce force vcm_copy dc 0 ac 1
 rforce force xrect.cn 1
+* The resistors' nodes start near vcm. Left free, gmin stepping can carry a res_xhigh_po body to
+* hundreds of volts or leave the vref buffer on a state 30 mV low with the loop dead.
+.nodeset v(vref)=0.6 v(xrect.x)=0.6 v(xrect.mid)=0.6 v(rect_out)=0.61 v(xrect.omid)=0.605
++ v(xrect.amp)=0.675 v(xrect.dio)=0.67 v(xrect.tail)=1.39 v(xrect.bgate)=0.57 v(xrect.bdiode)=0.57
++ v(xrect.btail)=1.44 v(xrect.bcomp_rst)=0.57 v(xrect.prg)=0.885 v(xrect.nref)=1.26 v(xrect.ncasc)=0.6
++ v(xrect.skg)=0.63 v(xrect.dio_s)=0.083 v(xrect.amp_s)=0.083 v(xrect.steer_s)=0.086
++ v(xrect.steer_c)=0.475 v(xrect.ncg)=1.29 v(xrect.ncg_low)=0.55 v(xrect.ncopy)={vdd - 0.83}
 * vcm is the non-inverting input of the vref buffer, so its loop is T = H/(1 - H) with H = vref/vcm.
 * During rst the filter and averager hang C2 and Cavg on vref through their switches. The last
 * pass asserts rst, adds them as one bench capacitor and lets the coupling node follow vref.
