@@ -1,6 +1,9 @@
 * rectifier driven by the filter, loaded by the averager: rectified mean and coupling node DC
 .include cells/filter.spice
 .include benches/bias.spice
+
+* As in the channel decks: at the default reltol Newton can accept a false state at a crossover.
+.option method=gear reltol=1e-4
 .param amp = 0
 .param tone = 10
 
@@ -48,7 +51,11 @@ set keep = ""
 
 * ZERO INPUT, THEN 9.4 AND 89 MVP AT THE FILTER OUTPUT AT 10 AND 15 HZ
 * Each tone is measured over whole cycles once the filter's slow mode has decayed. The input
-* amplitudes follow the filter's gain at each frequency.
+* amplitudes follow the filter's gain at each frequency. After release the filter output settles
+* onto its own offset, about a millivolt, and the coupling node follows it for seconds, so out
+* at zero input would carry that millivolt rectified. The zero level of out is therefore read
+* during precharge, where rst holds the coupling node on vref as the pseudo-resistor does once
+* settled. The coupling node's shift is taken against the zero-input run over the same window.
 compose amps values 0 11.1m 105m 12.6m 119m
 compose tones values 10 10 10 15 15
 compose names values 0 1 2 3 4
@@ -66,13 +73,14 @@ foreach case 0 1 2 3 4
   let t1a = t1 - 1/f
   tran 0.1m $&tstop 0 0.2m
   meas tran out_mean avg v(rect_out) from=$&t0 to=$&t1
+  meas tran out_rest avg v(rect_out) from=15m to=19.9m
   meas tran cn_mean avg v(xrect.cn) from=$&t0 to=$&t1
   meas tran cn_early avg v(xrect.cn) from=$&t0 to=$&t0b
   meas tran cn_late avg v(xrect.cn) from=$&t1a to=$&t1
   meas tran vref_mean avg v(vref) from=$&t0 to=$&t1
   meas tran idd avg i(vsupply) from=$&t0 to=$&t1
 
-  let out_mean_keep = out_mean
+  let out_mean_keep = out_mean - out_rest
   let cn_mean_keep = cn_mean
   let cn_drift = cn_late - cn_early
   let idd_keep = idd
@@ -109,7 +117,7 @@ foreach case 0 1 2 3 4
     echo "block_idd_rest_na = $&idd_na"
     echo "block_cn_offset_mv = $&cn_offset_mv"
   else
-    let rect_mean = out_mean - $out_zero_keep
+    let rect_mean = out_mean
     let error_pct = 100*(rect_mean/(2/pi*bp_amp) - 1)
     let cn_shift_mv = 1000*(cn_mean - $cn_zero_keep)
     let cn_drift_mv = 1000*$cn_drift_keep
