@@ -1,12 +1,10 @@
 * preamp gain at 8 Hz, supply current and output DC after release
 
-* SUPPLY AND BIAS
+* SUPPLY AND REFERENCE
+* The preamp has a supply of its own, so its current is read without bias_ref's.
 vsup vdd 0 {vdd}
-ibias ibias 0 10n
-
-* VCM THROUGH ITS SOURCE IMPEDANCE
-vcm_host vcm_host 0 0.6
-rcm vcm_host vcm 60meg
+vpre vdd_pre 0 {vdd}
+.include benches/bias.spice
 
 * HOST PINS
 vpd pd_host 0 0
@@ -27,7 +25,7 @@ cload out 0 0.5p
 
 * preamp_core with drive tied to out is the preamp cell, with its inner nets one level down for the probe
 * on plus. The cell file is loaded for a deck that places preamp, so an unpowered copy stands beside it.
-xdut vdd 0 inp out out vcm ibias pd pdb rst rstb preamp_core
+xdut vdd_pre 0 inp out out vcm ib_pre pd pdb rst rstb preamp_core
 xcell 0 0 0 0 0 0 0 0 0 0 preamp
 
 .control
@@ -42,12 +40,12 @@ if gain_8hz > 0
 end
 
 * PRECHARGE, RELEASE AND SETTLING
-save out vcm_host vsup#branch xdut.plus
+save out vcm vpre#branch xdut.plus
 tran 20u 200m 0 100u
-let idd = -vsup#branch
+let idd = -vpre#branch
 meas tran idd_mean avg idd from=100m to=200m
 meas tran out_end avg v(out) from=190m to=200m
-meas tran vcm_end avg v(vcm_host) from=190m to=200m
+meas tran vcm_end avg v(vcm) from=190m to=200m
 meas tran plus_before avg v(xdut.plus) from=18m to=19.9m
 meas tran plus_after avg v(xdut.plus) from=30m to=40m
 

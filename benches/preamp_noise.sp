@@ -1,12 +1,8 @@
 * preamp input-referred noise, 0.5 to 15 Hz
 
-* SUPPLY AND BIAS
+* SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
-ibias ibias 0 10n
-
-* VCM THROUGH ITS SOURCE IMPEDANCE
-vcm_host vcm_host 0 0.6
-rcm vcm_host vcm 60meg
+.include benches/bias.spice
 
 * HOST PINS IN RUN MODE
 vpd pd_host 0 0
@@ -23,7 +19,7 @@ vpiezo piezo 0 dc 0 ac 1
 cpiezo piezo inp 550p
 cload out 0 0.5p
 
-xdut vdd 0 inp out vcm ibias pd pdb rst rstb preamp
+xdut vdd 0 inp out vcm ib_pre pd pdb rst rstb preamp
 
 .control
 set num_threads=1

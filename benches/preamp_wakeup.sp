@@ -30,7 +30,7 @@ cw_vcm vcm 0 40f
 
 .control
 set num_threads=1
-save pre_out bp vcm xpre.plus xpre.sum
+save pre_out bp vcm xpre.plus xpre.sum xpre.gate_pr xpre.gate_r xpre.stage1 xpre.rst_late
 tran 0.2m 2.021 0 0.5m uic
 meas tran out_end avg v(pre_out) from=1.971 to=2.021
 meas tran bp_end avg v(bp) from=1.971 to=2.021
@@ -55,6 +55,6 @@ if out_end > 0
 end
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pre_out) v(bp) v(xpre.plus) v(xpre.sum) v(vcm)
+wrdata wake.dat v(pre_out) v(bp) v(xpre.plus) v(xpre.sum) v(vcm) v(xpre.gate_pr) v(xpre.gate_r) v(xpre.stage1) v(xpre.rst_late)
 .endc
 .end

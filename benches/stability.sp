@@ -121,10 +121,6 @@ alter vpre_rst dc = 0
 alter vpre_rstb dc = @vsup[dc]
 alter iinject ac = 0
 alter vinject ac = 1
-* The run-mode operating point hangs on the TOhm feedback pseudo-resistor and, at gmin 1e-17,
-* can fall onto a false state at slow_cold. gmin is raised to 1e-12 for this pass alone: 1 pS is
-* nothing against Cf at the 50 to 90 Hz crossover. The averager's 30 pS loop is measured before.
-option gmin=1e-12
 ac dec 20 0.1 1meg
 set pre_plot_v = $curplot
 let tv = -v(drive)/v(pre_out)
@@ -153,7 +149,6 @@ if cross_run > 0
   end
 end
 alter iinject ac = 0
-option gmin=1e-17
 
 * RECTIFIER OVER ITS CURRENT, THEN VREF IN PRECHARGE
 * The loop below destroys its plots, so its running results live in the const plot.
