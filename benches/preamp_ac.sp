@@ -2,8 +2,8 @@
 
 * SUPPLY AND REFERENCE
 * The preamp has a supply of its own, so its current is read without bias_ref's.
-vsup vdd 0 {vdd}
-vpre vdd_pre 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 0.5m {vdd})
+vpre vdd_pre 0 dc {vdd} pwl(0 0 0.5m {vdd})
 .include benches/bias.spice
 
 * HOST PINS
@@ -39,15 +39,19 @@ if gain_8hz > 0
   echo "preamp_gain_8hz_db = $&gain_8hz"
 end
 
-* PRECHARGE, RELEASE AND SETTLING
-save out vcm vpre#branch xdut.plus
-tran 20u 200m 0 100u
+* POWER-UP, PRECHARGE, RELEASE AND SETTLING
+* The transient starts from power-up rather than from an operating point with rst high, where
+* bias_ref's vcm resistors gave a false solution at -2.7 V. A step limit of 100 us let the late
+* release of the reset switch through as a 0.28 V kick at out, which 10 us removes.
+save out vcm vpre#branch xdut.plus xdut.sum xdut.gate_pr xdut.gate_r xdut.rst_late xdut.hold rst
+tran 20u 200m 0 10u uic
 let idd = -vpre#branch
 meas tran idd_mean avg idd from=100m to=200m
 meas tran out_end avg v(out) from=190m to=200m
 meas tran vcm_end avg v(vcm) from=190m to=200m
 meas tran plus_before avg v(xdut.plus) from=18m to=19.9m
 meas tran plus_after avg v(xdut.plus) from=30m to=40m
+wrdata ac_tran.dat v(out) v(xdut.sum) v(xdut.plus) v(xdut.gate_pr) v(xdut.gate_r) v(xdut.rst_late) v(xdut.hold) v(rst)
 
 if idd_mean > 0
   let preamp_idd_na = idd_mean*1e9

@@ -53,7 +53,7 @@ meas tran rest_late find v(out) at=361m
 wrdata rest.dat v(out) v(xpre.sum) v(xpre.plus) v(xpre.gate_pr) v(xpre.gate_r) v(xpre.stage1)
 let early = $keep_early - rest_early
 let late = $keep_late - rest_late
-if early < 2*late
+if early*late > 0
   let tau_release = 0.28/ln(early/late)
   let gate_offset_mv = ($keep_gate - $keep_replica)*1e3
   let late_ms = ($keep_edge - 21m)*1e3
