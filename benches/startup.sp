@@ -19,7 +19,7 @@ vi7 load ib7 0
 
 .control
 set num_threads=1
-save i(vi1) i(vi2) v(vcm)
+save i(vi1) i(vi6) v(vcm)
 tran 10u 60m 0 20u
 meas tran vcm_v find v(vcm) at=19m
 if vcm_v = 0
@@ -29,9 +29,9 @@ end
 let vcm_mv = vcm_v*1e3
 echo "vcm_mv = $&vcm_mv"
 
-* PTAT OUTPUT AND FILTER OUTPUT
+* VGS OVER R AND PTAT OUTPUTS
 let worse = 1
-foreach sink vi1 vi2
+foreach sink vi1 vi6
   let iramp = 0
   let iset = 0
   let irel = 0

@@ -26,16 +26,14 @@ xrv5 rv4 rv5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1390
 xrv6 rv5 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1390
 
 * SINK OUTPUTS
-xmo1 ib_pre nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xmo6 ib_rect nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xmo7 ib_avg nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
-* FILTER BIAS
-* The filter transconductors take Vgs/R rather than the PTAT current: at a fixed bias their g
-* drifts under 5 % over 0 to 70 C, but the PTAT current over res_xhigh_po adds about 20 %. A
-* threshold over the same resistor also moves against the process corner, so slow silicon gets
-* more current where its capacitors and resistors run high. The follower loop is started by the
-* PTAT copy into vgs_drain and needs no start-up of its own.
+* VGS OVER R BIAS
+* The filter transconductors and the preamp take Vgs/R rather than the PTAT current. At a fixed
+* bias the filter's g drifts under 5 % over 0 to 70 C, but the PTAT current over res_xhigh_po adds
+* about 20 %, and the preamp's feedback pseudo-resistor would follow the same factor. The follower
+* loop is started by the PTAT copy into vgs_drain and needs no start-up of its own.
 xmf_src vgs_drain pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3    $ 2.5 nA into the threshold device
 xmf_vgs vgs_drain vgs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=8 as=8 pd=33 ps=33        $ weak inversion, sets vgs
 xmf_follow fdiode vgs_drain vgs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ forces vgs across rf
@@ -44,6 +42,7 @@ xmf_comp vgs_drain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     
 xmf_pdiode fdiode fdiode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 xmf_pcopy fsink fdiode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 xmf_ndiode fsink fsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xmo1 ib_pre fsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xmo2 ib_f1 fsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xmo3 ib_f2 fsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xmo4 ib_f3 fsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
