@@ -8,7 +8,7 @@ xgint vdd vss out vref lp ib4 pd pdb ota_bd              $ lowpass integrator
 
 * INTEGRATING CAPACITORS
 * C2 is stacked as one capacitor on each MIM layer pair, 28 times the total on out.
-xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                   $ 2.0 pF, plus 0.2 pF of loads
+xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                       $ 1.81 pF, plus about 0.35 pF of extracted loads
 xc2a lp vss sky130_fd_pr__cap_mim_m3_1 w=124 l=124                     $ 30.8 pF
 xc2b lp vss sky130_fd_pr__cap_mim_m3_2 w=124 l=124                     $ 30.8 pF
 
