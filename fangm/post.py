@@ -82,16 +82,9 @@ def gain_figures(folder):
     }
 
 
-def band_figures(folder):
-    wave = measure.read_wrdata(pathlib.Path(folder, "band.dat"))
-    frequency = next(iter(wave.values()))
-    low, high = measure.band_edges(frequency, wave["magnitude"])
-    return {"f_low_hz": low, "f_high_hz": high}
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "function", "wakeup", "thd", "band", "gain"])
+    parser.add_argument("bench", choices=["channel", "function", "wakeup", "thd", "gain"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args(arguments)
     if not options.folder:
@@ -106,8 +99,6 @@ def main(arguments=None):
             figures = wakeup_figures(options.folder)
         elif options.bench == "gain":
             figures = gain_figures(options.folder)
-        elif options.bench == "band":
-            figures = band_figures(options.folder)
         else:
             figures = thd_figures(options.folder)
     except measure.MeasureError as error:

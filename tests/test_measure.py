@@ -206,18 +206,6 @@ def test_wakeup_post_signs(tmp_path, capsys):
     assert float(printed["average_drift_mv"]) == pytest.approx(2.0, rel=1e-6)
 
 
-def test_band_post_reads_edges(tmp_path, capsys):
-    frequency = np.logspace(-2, 2.5, 361)
-    s = 2j * math.pi * frequency
-    center, bandwidth = 2 * math.pi * math.sqrt(0.5 * 15), 2 * math.pi * 14.5
-    magnitude = np.abs(s * bandwidth / (s ** 2 + s * bandwidth + center ** 2))
-    write_wave(tmp_path / "band.dat", {"frequency": frequency, "magnitude": magnitude})
-    assert post.main(["band", "--folder", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["f_low_hz"]) == pytest.approx(0.5, rel=5e-3)
-    assert float(printed["f_high_hz"]) == pytest.approx(15.0, rel=5e-3)
-
-
 def test_channel_post_averages_out_over_the_last_cycle(tmp_path, capsys):
     release, amplitude = 0.021, 0.0261
     time = np.linspace(0, release + 25.5, 120001)
