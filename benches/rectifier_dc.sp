@@ -4,11 +4,13 @@ vsupply vdd block_vdd 0
 .include benches/bias.spice
 
 * INPUT STEPS
-* Steps of 0, +1, +3, +10, 0, -1, -3, -10, +350, -500 mV, 10 ms each after a 40 ms precharge. The coupling
-* node is read directly, so the slow droop through the pseudo-resistor does not enter the figures.
-vin in vcm_copy pwl(0 0 40m 0 40.01m 1m 50m 1m 50.01m 3m 60m 3m 60.01m 10m 70m 10m
+* Steps of 0, +1, +3, +10, 0, -1, -3, -10 and +350 mV, 10 ms each after a 40 ms precharge, then a
+* ramp to -700 mV over 10 ms. The coupling node is read directly, so the slow droop through the
+* pseudo-resistor does not enter the figures.
+vin in_src vcm_copy pwl(0 0 40m 0 40.01m 1m 50m 1m 50.01m 3m 60m 3m 60.01m 10m 70m 10m
 + 70.01m 0 80m 0 80.01m -1m 90m -1m 90.01m -3m 100m -3m 100.01m -10m 110m -10m
-+ 110.01m 350m 120m 350m 120.01m -500m 130m -500m)
++ 110.01m 350m 120m 350m 130m -700m)
+rin_src in_src in 10k
 cin in 0 2p
 
 vpd pd_src 0 0
@@ -33,7 +35,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(vref) v(vcm) v(xdut.cn) v(xdut.x) i(vsupply)
+save v(out) v(vref) v(vcm) v(xdut.cn) v(xdut.x) i(vsupply) v(in)
 tran 20u 130m 0 100u
 
 let o = v(out) - v(vref)
@@ -62,8 +64,8 @@ meas tran rn3 avg r from=98m to=100m
 meas tran on10 avg o from=108m to=110m
 meas tran dmax avg d from=118m to=120m
 meas tran rmax avg r from=118m to=120m
-meas tran dmin avg d from=128m to=130m
-meas tran rmin avg r from=128m to=130m
+meas tran dmin avg d from=129.5m to=130m
+meas tran rmin avg r from=129.5m to=130m
 meas tran dn10 avg d from=108m to=110m
 meas tran rn10 avg r from=108m to=110m
 
@@ -100,7 +102,10 @@ let vref_mv = 1000*(vref_err - vcm_val)
 let idd_na = 1e9*idd
 
 * FULL SCALE
-* Each half must carry 50 nA. rin is read from the body of its two halves in the simulation copy.
+* Each half must carry 50 nA. The sourcing half is read after a step, the sinking half at the end
+* of a ramp that takes the coupling node past the sink's limit, where x stops following. A step
+* would open a gap of half a volt between the coupling node and x, whose p-well junctions then clamp
+* the coupling node. rin is read from the body of its two halves in the simulation copy.
 let rin = @r.xdut.rxrin_a_noise[resistance] + @r.xdut.rxrin_b_noise[resistance]
 let source_na = 1e9*rmax/rin
 let sink_na = -1e9*rmin/rin

@@ -56,11 +56,16 @@ vforce force vcm_copy dc 0 ac 1
 rforce force xrect.cn 1
 * The resistors' nodes start near vcm. Left free, gmin stepping can carry a res_xhigh_po body to
 * hundreds of volts or leave the vref buffer on a state 30 mV low with the loop dead.
-.nodeset v(vref)=0.6 v(xrect.x)=0.6 v(xrect.mid)=0.6 v(rect_out)=0.61 v(xrect.omid)=0.605
-+ v(xrect.amp)=0.675 v(xrect.dio)=0.67 v(xrect.tail)=1.39 v(xrect.bgate)=0.57 v(xrect.bdiode)=0.57
-+ v(xrect.btail)=1.44 v(xrect.bcomp_rst)=0.57 v(xrect.prg)=0.885 v(xrect.nref)=1.26 v(xrect.ncasc)=0.6
-+ v(xrect.skg)=0.63 v(xrect.dio_s)=0.083 v(xrect.amp_s)=0.083 v(xrect.steer_s)=0.086
-+ v(xrect.steer_c)=0.475 v(xrect.ncg)=1.29 v(xrect.ncg_low)=0.55 v(xrect.ncopy)={vdd - 0.83}
+.param rect_level = 0
+.param rect_sourcing = 0
+.nodeset v(vref)=0.6 v(xrect.x)={0.6 + rect_level} v(xrect.mid)={0.6 + rect_level/2} v(rect_out)={0.61 + abs(rect_level)}
++ v(xrect.omid)={0.605 + abs(rect_level)/2} v(xrect.amp)=0.675 v(xrect.dio)=0.67 v(xrect.tail)=1.39
++ v(xrect.bgate)=0.57 v(xrect.bdiode)=0.57 v(xrect.btail)=1.44 v(xrect.bcomp_rst)=0.57
++ v(xrect.prg)={0.885 + rect_level/2} v(xrect.nref)=1.26 v(xrect.ncasc)=0.6 v(xrect.skg)=0.63
++ v(xrect.dio_s)=0.083 v(xrect.amp_s)=0.083 v(xrect.steer_s)=0.086 v(xrect.steer_c)=0.475
++ v(xrect.ncg)=1.29 v(xrect.ncg_low)=0.55 v(xrect.steer)={1.1 - 0.52*rect_sourcing}
++ v(xrect.pdio)={vdd - 0.1 - 0.6*rect_sourcing} v(xrect.ncopy)={vdd - 0.75 + 0.49*rect_sourcing}
++ v(xrect.ndio)={0.38 - 0.38*rect_sourcing}
 * vcm is the non-inverting input of the vref buffer, so its loop is T = H/(1 - H) with H = vref/vcm.
 * During rst the filter and averager hang C2 and Cavg on vref through their switches. The last
 * pass asserts rst, adds them as one bench capacitor and lets the coupling node follow vref.
@@ -187,12 +192,21 @@ alter iinject ac = 0
 option gmin=1e-17
 
 * RECTIFIER OVER ITS CURRENT, THEN VREF IN PRECHARGE
+* The idle half's mirror carries no current, so a node set made for one half can lead Newton to a
+* false state in the other. Each level therefore re-reads the deck with node sets for its own half
+* and level, which also returns the preamp and averager to their states as drawn.
 * The loop below destroys its plots, so its running results live in the const plot.
 setplot const
 let worst = 360
 let worst_vref = 360
 let pm_precharge = 0
 foreach level -105m -40m -10m -2m 2m 10m 40m 105m -1m
+  let rect_force = $level
+  let rect_half = rect_force > 0
+  alterparam rect_level = $&rect_force
+  alterparam rect_sourcing = $&rect_half
+  reset
+  option gmin=1e-17
   if $level = -1m
     alter cprecharge capacitance = 215p
     alter rforce resistance = 1e15
