@@ -2,13 +2,11 @@
 """Averaged-output error of one mismatch sample, from short block benches and the model's equations."""
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fangm import measure  # noqa: E402
+from fangm import measure, spice  # noqa: E402
 from model import averager, rectifier  # noqa: E402
 
 LEVELS_MVP = {"0p1": 0.1, "0p95": 0.95}
@@ -27,30 +25,15 @@ wrdata {folder}/amplitude.dat bp
 .endc
 .end
 """
-FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-class BenchError(RuntimeError):
-    """A block bench that did not run to its figures."""
-
-
-def simulate(name, deck, folder, header, netlist):
-    """Run one deck after the sample's header and netlist; return the figures it printed."""
-    title, body = deck.split("\n", 1)
-    path = folder / f"{name}.cir"
-    path.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
-    log = folder / f"{name}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error", text):
-        raise BenchError(f"{name}: ngspice failed, see {log}")
-    return {key: float(value) for key, value in FIGURE.findall(text)}
+def run(name, deck, folder, header, netlist):
+    return spice.figures(spice.simulate(name, deck, folder, header, netlist))
 
 
 def need(figures, name, bench):
     if name not in figures:
-        raise BenchError(f"{bench}: printed no {name}")
+        raise spice.BenchError(f"{bench}: printed no {name}")
     return figures[name]
 
 
@@ -58,18 +41,18 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    rect = simulate("rectifier", (ROOT / "benches/rectifier_dc.sp").read_text(), folder, header, netlist)
+    rect = run("rectifier", (ROOT / "benches/rectifier_dc.sp").read_text(), folder, header, netlist)
     offset = 1e-3 * need(rect, "rectifier_offset_mv", "rectifier")
     dead_zone = 1e-3 * need(rect, "rectifier_deadzone_mv", "rectifier")
     gain_pos = need(rect, "rectifier_gain_pos", "rectifier")
     gain_neg = need(rect, "rectifier_gain_neg", "rectifier")
     pedestal = 1e-3 * need(rect, "pedestal_mv", "rectifier")
 
-    avg = simulate("averager", (ROOT / "benches/averager_offset.sp").read_text(), folder, header, netlist)
+    avg = run("averager", (ROOT / "benches/averager_offset.sp").read_text(), folder, header, netlist)
     averager_offset = 1e-3 * need(avg, "averager_offset_slow_mv", "averager")
     tau = need(avg, "averager_tau_s", "averager")
 
-    simulate("amplitude", AMPLITUDE_DECK.format(folder=folder), folder, header, netlist)
+    spice.simulate("amplitude", AMPLITUDE_DECK.format(folder=folder), folder, header, netlist)
     wave = measure.read_wrdata(folder / "amplitude.dat")
     amplitude_0p1 = measure.tone_amplitude(wave["time"], wave["bp"], 10.0, 8)
 
@@ -96,6 +79,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, rectifier.ModelError, KeyError) as error:
+    except (spice.BenchError, measure.MeasureError, rectifier.ModelError, KeyError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)
