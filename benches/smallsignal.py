@@ -46,9 +46,9 @@ def main(arguments=None):
     settle_circuit, run_circuit = CIRCUIT.format(asleep=1), CIRCUIT.format(asleep=0)
     reached, log = spice.solve(options.analysis, run_circuit, SETTLE, analysis, folder, header, netlist,
                                settle_circuit=settle_circuit, watched=WATCHED)
-    print(f"op_gmin = {reached:g}")
+    print(f"op_gmin = {reached:.4g}")
     if options.analysis == "band":
-        wave = measure.read_wrdata(folder / f"band_{reached:g}.dat")
+        wave = measure.read_wrdata(folder / f"band_{reached:.4g}.dat")
         frequency, magnitude = next(iter(wave.values())), wave["magnitude"]
         low, high = measure.band_edges(frequency, magnitude)
         print(f"f_low_hz = {low:.6g}")

@@ -21,12 +21,17 @@ Operating point of the whole channel
 Every transient that started from an operating point failed its stepping methods and fell back to
 ngspice's transient operating point. Once in two 25 s runs it settled on a false state, and the
 small-signal decks of the whole channel read a gain of -103 dB. Nodes held only by TOhm
-pseudo-resistors and picosiemens leave the DC problem near singular at gmin 1e-17.
+pseudo-resistors and picosiemens leave the DC problem near singular at gmin 1e-17. Node sets taken
+from a settled transient were not enough: Newton from them failed at gmin 1e-15 and below, and
+gmin stepping then carried the beta multiplier to its zero-current state.
 
 Fix: transient decks power the channel up from zero with ``uic`` and run the host's wake-up
-sequence. The small-signal decks (band, noise) run the front end with the rectifier replaced by its
-input load, whose operating point converges. Gain at 8 Hz is taken from a transient of the whole
-channel.
+sequence. The small-signal and loop benches (``band``, ``noise``, ``stability``) settle the circuit
+by such a transient, solve its operating point by Newton at gmin 1e-13 from the settled node
+voltages, and step gmin down by a factor of three to 1e-17, each solution seeding the next
+(``fangm/spice.py``). A step that fails is retried closer to the last solved one. The gmin reached
+is printed, and a final solution that strays more than 20 mV from the settled transient on the
+main nodes fails the bench.
 
 False state after a class-B crossover
 -------------------------------------
@@ -48,9 +53,13 @@ almost all odd harmonics. Near each zero crossing x falls behind the coupling no
 common source follows only their average, and about 3 pF of gate-source and gate-body capacitance
 of the 3000 um2 input device is then charged from the coupling node and, through Cc, from the filter
 output. The sourcing half switches on hard and the error collapses in 0.1 ms, which is the kick.
-Driving the input device's gate from an ideal copy of the coupling node brings the THD to 0.20 %.
-The pseudo-resistor and the gate-drain capacitance were ruled out. Open: the sink half must be as
-strong as the source half from the first nanoampere, or the input gate must be bootstrapped.
+Driving the input device's gate from an ideal copy of the coupling node brought the THD to 0.20 %.
+
+Fix: the amplifier drives one steering device, and the class-B split happens on a steering node of
+a few femtofarads between two common-gate devices, so neither the amplifier output nor the output
+gates slew across the gap. The rectifier now adds 0.23 % of THD to the filter alone (0.11 % to
+0.35 %) at tt, 2.0 V and 0 C (``rectifier_thd`` block bench); the other five points of the row were
+not run on the block bench.
 
 vref buffer oscillation
 -----------------------
@@ -82,11 +91,15 @@ junction saw Cavg less vref. The switch is now a T whose middle node is held at 
 
 Preamp feedback pseudo-resistor at 70 C
 ---------------------------------------
-The feedback time constant is 1.4 s at typical but 0.09 s at fast_hot. Every inner node of the
-40-unit NMOS string sits on an n+ junction in a p-well tied to out, and at 70 C each junction's
-zero-bias conductance (about 0.9 pS) shorts part of the string. A PMOS string with its n-wells on
-out (p+ junctions leak about 20 times less) reached 1.2 to 2.0 s on the block benches, but its
-operating point can fall onto a false state at the corner vcm levels, so it was not taken in. Open.
+The feedback time constant was 1.4 s at typical but 0.09 s at fast_hot. Every inner node of the
+40-unit NMOS string sat on an n+ junction in a p-well tied to out, and at 70 C each junction's
+zero-bias conductance (about 0.9 pS) shorted part of the string.
+
+Fix: four PMOS units (W 0.42, L 2) with their n-wells at vcm and a gate set by a replica on out,
+biased from bias_ref's Vgs-over-R branch. The time constant is now 1.36 / 2.59 / 0.79 s at
+typical / slow_cold / fast_hot (``preamp_tau``), so fast_hot still misses the 1 to 3 s window. At
+slow_cold the replica's gate sits at 34 mV, its NMOS sink is in triode, and the time constant rises.
+Open, with the string's rectification below.
 
 Preamp string gate replica
 --------------------------
@@ -100,8 +113,13 @@ sent the output to 1.57 V. The tail now stays constant and rst boosts the second
 
 Rectifier loop at slow_cold
 ---------------------------
-At slow_cold the sourcing half of the class-B stage delivers at most about 16 nA from 6.6 nA of
-bias, under the 21 nA of full signal, so the rectifier loop does not regulate at +105 mV. Open.
+At slow_cold the sourcing half of the first class-B stage delivered at most about 16 nA from 6.6 nA
+of bias, under the 21 nA of full signal, so the rectifier loop did not regulate at +105 mV.
+
+Fix: the steering stage of the new crossover. Each half now delivers at least 53 nA (source) and
+62 nA (sink) at slow_cold (``rectifier_dc``). A DC step had hidden the sink limit: it left x half a
+volt behind the coupling node, whose well junctions then clamped it at -0.23 V. The bench now ramps
+the coupling node past the limit.
 
 Coupling time constant and coupling loss
 ----------------------------------------
@@ -115,3 +133,106 @@ output and the coupling node: the input device's gate loads the coupling node wi
 the common source does not fully bootstrap, against Cc of 10 pF. Cc is now 20 pF, and the replica
 (W = 12) gives 2.76 / 3.67 / 4.22 s at fast_hot / typical / slow_cold. A replica twice as wide moved
 the time constant to 17.6 s, the wrong way, which is how the direction was learnt.
+
+Averager divider that could not sink
+------------------------------------
+The first divider's PMOS units, gates one replica Vsg below out, saturated at the replica current
+(2 pA) as soon as the OTA sank current, so the whole divider sank at most 108 pA while the follower
+needs about 0.9 nA whenever the rectified input dips toward zero. The averager clipped on every dip
+and settled about 30 % high at 0.95 mVp. Its dump branch also returned 539 parts in 540 of the
+OTA's current into out, which only obuf held, so out carried 3 to 22 mVpp of ripple.
+
+Fix: NMOS units, ten in series to Cavg and 43 in parallel to a dump node of their own, with gates
+one replica Vgs above dump. A unit now saturates only while the OTA sources, where 43 units pass
+1.5 to 2.0 nA. A two-stage dump follower holds dump at Cavg, so out carries only Cavg's own ripple
+(0.18 to 0.25 mVpp at 89 mVp, ``averager_mean``). The division is 1:430, which keeps the time
+constant inside 3 to 7 s at every corner.
+
+- A 16 nA output source in the dump follower let the operating point settle with Cavg at 2.4 V,
+  held up by the follower. Its source is 3 nA, under the OTA's 4 nA tail.
+- With 1 pF and 15 MOhm of compensation the dump follower fell into a limit cycle at slow_cold under
+  113 mVp, where its sink current drops to about 1 nA at the dips. It has 3 pF and 30 MOhm.
+- A w 1, l 0.5 power-down clamp on the follower leaked 34 pA at fast_hot and moved the averager by
+  9 mV. The clamps are long and come as a matched pair.
+- With the divider's p-well on out, obuf's offset sat across eleven junctions on Cavg (about 23 fA,
+  -0.64 mV on ``averager_leakage_70c``). The well and the T switch's hold sit on dump.
+- A 2 nA boost on the divider gates during rst pushed out 55 mV high and cost 0.27 mV at release.
+  It was removed.
+
+Averager precharge to vref
+--------------------------
+rst tied Cavg to vref while the rectifier's zero-input output sits a pedestal (about 10 mV) above
+it, so out still travelled after release (``wakeup_average`` -3.8 mV at typical). Following the input
+in fast mode alone can't replace the tie, because a few nA slew 150 pF by only 30 V/s.
+
+Fix: rst ties Cavg to the averager's own input, which Rout holds at the zero-input level. Cavg sits
+within 0.5 uV of it at release and ``wakeup_average`` reads -0.10 mV at typical and 0.15 mV at
+slow_cold on the whole channel.
+
+Filter band over temperature
+----------------------------
+The filter's upper band edge moved from 14.2 Hz at 0 C to 17.7 Hz at 70 C at tt. At a fixed bias the
+bulk- and source-degenerated transconductors drift under 5 % over that range, but the PTAT current
+over res_xhigh_po, which falls with temperature, added about 20 %.
+
+Fix: bias_ref has a second branch that forces the Vgs of a weakly inverted NMOS across a
+res_xhigh_po, and the filter (and the preamp) take their bias from it. The filter alone then reads
+14.6 / 14.9 / 14.7 Hz at 0 / 27 / 70 C (``filter_ac``, block bench outside CI).
+
+Extracted serpentine in the channel
+-----------------------------------
+With ota_bd simulated from its extraction, the 2 s gain run took over 20 minutes instead of 30 s:
+the degeneration serpentine extracts as about 460 res_xhigh_po segments an OTA, each a behavioural
+resistor with its own noise source. The simulated copy joins each serpentine into one resistor and
+splits the inner nets' capacitance to its ends (``scripts/sim_netlist.py --merge-series``), which LVS
+does too when it merges series resistors.
+
+Extracted ota_bd and the band
+-----------------------------
+The wiring of the drawn ota_bd added about 7 % to the C1 node, and the upper band edge fell from
+14.9 to 13.9 Hz at typical (10.4 Hz at slow_cold, under the stretch window). C1 is now 1.81 pF, which
+gives 15.0 / 11.2 / 19.5 Hz on the filter block bench.
+
+Preamp wake-up
+--------------
+The whole channel's filter output sat 9 to 20 mV away from its settled value 50 ms after release,
+and the cause was the preamp's output moving after release while its summing node stood still.
+
+- Power-up dragged inp up through Cin, and only an off PMOS brought it back, which the preamp
+  carried to its output at a gain of 126. rst now holds inp at vss.
+- A reset switch with its p-well at vcm latched at power-up at fast_hot (out at 4 mV, the switch's
+  junction forward-biased, vcm pulled to 0.38 V). Lowering the load degeneration to 2.5 MOhm removed
+  it on the power-up transient; a bench that starts from an operating point still finds it at
+  typical and 70 C (``preamp_dc_tone``). Open.
+- The string gate's replica slews its gate divider at about 20 V/s at any size, so the gate was 75
+  to 200 mV high at release. rst now clears the gate and the replica pulls it up from below.
+- A W 18 boost device put the first stage 5.4 mV off its run-mode level in rst, 4 mV at the output.
+  The boost is now nine units of the second stage.
+- The reset switch turned off slowly and left its whole channel on the summing node. It now opens
+  about 10 ms after rst falls, with a full-size dummy on a local inverter.
+
+``wakeup_filter`` now reads 8.2 mV at typical with the first of these fixes and 1.5 mV at slow_cold
+with all of them (whole channel).
+
+Preamp string rectification at 70 C
+-----------------------------------
+With 105 mVp at the output, 2.0 V and 70 C, the preamp's output DC sits 24.8 mV (slow_cold) and
+31.7 mV (fast_hot) above its zero-input value (``preamp_dc_tone``), against 10 mV. The four-unit PMOS
+string still conducts unevenly over a cycle at 70 C. Open.
+
+Rectifier latch at slow_cold in the channel
+-------------------------------------------
+In the whole channel at slow_cold with a 0.1 mVp tone present through release (``gain``), the
+rectifier's x fell to 0.23 V within 5 ms of the preamp's late release and stayed there, sinking
+54 nA, while the coupling node sat 28 mV under vref. The filter's output, loaded through Cc by the
+input device's unbootstrapped gate, then read 4.7 dB under its block figure at 8 Hz. The same
+channel at zero input did not latch (``wakeup``). Open.
+
+Loop benches on false operating points
+--------------------------------------
+The stability deck held the preamp, the averager and the rectifier around one operating point, and
+at gmin 1e-17 the preamp's presence led the rectifier's levels onto false states (vref volts off, or
+vcm at 0.46 V); the averager's fast-mode measure failed and voided every row. Each loop now has its
+own block and bias_ref (``benches/loops``), settled by a transient and solved as the whole channel
+is (``benches/stability.py``). With rst and the divider both on, the averager's settling transient
+crawled at microsecond steps, so the dump case settles in fast mode and is solved with fast low.

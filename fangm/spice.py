@@ -7,7 +7,9 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FALLBACK = re.compile(r"(?i)transient op started|gmin stepping failed|source stepping failed|singular matrix")
-GMIN_STEPS = [1e-13, 3e-14, 1e-14, 3e-15, 1e-15, 3e-16, 1e-16, 3e-17, 1e-17]
+GMIN_STARTS, GMIN_TARGET = (1e-13, 1e-12, 1e-11), 1e-17
+GMIN_FACTOR, GMIN_FACTOR_LEAST = 3.0, 1.05   # a failed step is retried with the square root of its factor
+SOLVES_MOST = 40
 
 
 class BenchError(RuntimeError):
@@ -58,38 +60,57 @@ def solve(name, circuit, settle, analysis, folder, header, netlist, settle_circu
     analysis runs at every step; @GMIN@ in it stands for the step's gmin, so files it writes can
     carry the step in their names.
 
-    A step that Newton can't solve ends the descent, and the last solved step is kept. The larger
-    gmin of the first steps may move the TOhm nodes on the way, so only the final solution must keep
-    the watched nodes within stray of the settled transient.
+    The descent starts at the smallest of GMIN_STARTS that Newton solves. A step that Newton can't
+    solve is retried closer to the last solved one, and the descent ends when the step would be too
+    small; the last solved step is kept. The larger gmin of the first steps may
+    move the TOhm nodes on the way, so only the final solution must keep the watched nodes within
+    stray of the settled transient.
     """
     folder = pathlib.Path(folder)
-    simulate(f"{name}_settle", f"* {name}: settling transient\n{settle_circuit or circuit}\n.control\nset num_threads=1\n"
-             f"{settle}\nwrnodev {folder}/{name}_settled.ic\n.endc\n.end\n", folder, header, netlist)
+    simulate(f"{name}_settle", f"* {name}: settling transient\n{settle_circuit or circuit}\n.control\n"
+             f"set num_threads=1\n{settle}\nwrnodev {folder}/{name}_settled.ic\n.endc\n.end\n",
+             folder, header, netlist)
     settled = node_voltages(folder / f"{name}_settled.ic")
     seed = folder / f"{name}_seed.nodeset"
     write_nodesets(settled, seed)
 
     reached, kept, solved = None, "", settled
-    for gmin in GMIN_STEPS:
-        deck = (f"* {name}: operating point at gmin {gmin:g}\n{circuit}\n.option gmin={gmin:g}\n.include {seed}\n"
-                f".control\nset num_threads=1\nop\nwrnodev {folder}/{name}_{gmin:g}.ic\n"
-                f"{analysis.replace('@GMIN@', f'{gmin:g}')}\n.endc\n.end\n")
+    starts = list(GMIN_STARTS)
+    gmin, factor = starts.pop(0), GMIN_FACTOR
+    for _ in range(SOLVES_MOST):
+        step = f"{gmin:.4g}"
+        deck = (f"* {name}: operating point at gmin {step}\n{circuit}\n.option gmin={step}\n.include {seed}\n"
+                f".control\nset num_threads=1\nop\nwrnodev {folder}/{name}_{step}.ic\n"
+                f"{analysis.replace('@GMIN@', step)}\n.endc\n.end\n")
         try:
-            log = simulate(f"{name}_{gmin:g}", deck, folder, header, netlist)
+            log = simulate(f"{name}_{step}", deck, folder, header, netlist)
+            converged = not FALLBACK.search(log)
         except BenchError:
             # a failed Newton solve can end in an overflow of the kit's resistor model
-            if reached is None:
+            if reached is None and not starts:
                 raise
-            break
-        if FALLBACK.search(log):
-            break
-        reached, kept = gmin, log
-        solved = node_voltages(folder / f"{name}_{gmin:g}.ic")
-        write_nodesets(solved, seed)
+            converged = False
+        if converged:
+            reached, kept = gmin, log
+            solved = node_voltages(folder / f"{name}_{step}.ic")
+            write_nodesets(solved, seed)
+            if reached <= GMIN_TARGET * 1.0001:
+                break
+        elif reached is None:
+            # no start yet: try a larger gmin, whose solution leads back down
+            if not starts:
+                break
+            gmin = starts.pop(0)
+            continue
+        else:
+            factor = factor ** 0.5
+            if factor < GMIN_FACTOR_LEAST:
+                break
+        gmin = max(reached / factor, GMIN_TARGET) if reached is not None else gmin
     if reached is None:
-        raise BenchError(f"{name}: Newton found no operating point from the settled state, even at gmin 1e-13")
+        raise BenchError(f"{name}: Newton found no operating point from the settled state, even at gmin {GMIN_STARTS[-1]:g}")
     moved = {node: round(solved[node] - settled[node], 4) for node in watched
              if abs(solved[node] - settled[node]) > stray}
     if moved:
-        raise BenchError(f"{name}: the operating point at gmin {reached:g} strays from the settled state: {moved}")
+        raise BenchError(f"{name}: the operating point at gmin {reached:.4g} strays from the settled state: {moved}")
     return reached, kept
