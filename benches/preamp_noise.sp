@@ -19,10 +19,15 @@ vpiezo piezo 0 dc 0 ac 1
 cpiezo piezo inp 550p
 cload out 0 0.5p
 
-xdut vdd 0 inp out vcm ib_pre pd pdb rst rstb preamp
+* preamp_core with drive on out is the preamp cell, one level down for the probes. signoff loads the
+* cell file for a deck that places preamp, so an unpowered copy stands beside it.
+xdut vdd 0 inp out out vcm ib_pre pd pdb rst rstb preamp_core
+xcell 0 0 0 0 0 0 0 0 0 0 preamp
 
 .control
 set num_threads=1
+op
+print v(xbias.nr) v(xbias.rv1) v(xbias.pbias) v(xbias.nbias) v(out) v(vcm) v(xdut.sum) v(xdut.plus) v(xdut.gate_pr) v(xdut.gate_r) v(xdut.stage1) v(xdut.tail)
 noise v(out) vpiezo lin 146 0.5 15
 setplot noise2
 let vn_uvrms = inoise_total*1e6

@@ -67,7 +67,7 @@ reset
 * At reltol 1e-4 the operating point falls back to a transient op, which finds a state with the
 * bias off. The small-signal pass needs none of that accuracy.
 option reltol=1e-3
-save out
+save out inp xpre.sum
 ac dec 40 0.01 30
 let gain = abs(v(out))
 meas ac gain_mid find gain at=8
@@ -77,5 +77,12 @@ if f_low > 0
   let tau_settled = 1/(2*pi*f_low)
   echo "preamp_tau_settled_s = $&tau_settled"
 end
+* The input node has its own high-pass (its leakage against the piezo and Cin), which the output
+* corner includes. Its loss at 0.1 Hz is printed beside the corner.
+let input_gain = abs(v(inp))
+meas ac input_mid find input_gain at=8
+meas ac input_low find input_gain at=0.1
+let input_loss_db = db(input_low/input_mid)
+echo "preamp_input_loss_0p1hz_db = $&input_loss_db"
 .endc
 .end

@@ -76,20 +76,24 @@ xreset_dummy sum rstb_late sum vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=
 
 * FEEDBACK PSEUDO-RESISTOR
 * Four short PMOS units with their n-wells at vcm. No diffusion on sum swings against its well, and the
-* inner nodes carry at most three quarters of the output. The gate follows out by n/2 (about 0.88, from
-* the capacitive divider below), which makes the conduction an odd function of the voltage across
-* the string, so a full output swing leaves the DC where it was.
-xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1 TOhm a unit
-xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* inner nodes carry at most three quarters of the output. The gate follows out by n/2 (0.54, from the
+* capacitive divider below), so the unit next to out conducts more on the rising half exactly as much
+* as the unit next to sum does on the falling half, and a full output swing leaves the DC where it
+* was. With a gate share of 0.89 the units next to sum were driven far too hard and 105 mVp at out
+* moved the output DC up by 27 to 32 mV at 70 C.
+xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 ; 1.4 TOhm a unit
+xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 
 * STRING GATE REPLICA
 * The replica runs at the current density of the feedback units with its source on out, so the gate
-* tracks out at DC. 3840 units at 100 pA give each feedback unit about 26 fA of saturation current,
-* 1 TOhm at zero bias. During rst the replica also carries the gate divider, which power-up leaves
-* 0.1 to 0.4 V above its level. At 3.1 pA it left the string gate 75 mV high at release (typical),
-* and at 25 pA still 200 mV at slow_cold, where the sink has only about 40 mV of headroom.
+* tracks out at DC. 3840 units at 72 pA give each feedback unit about 19 fA of saturation current,
+* 1.4 TOhm at zero bias. During rst the replica also carries the gate divider, which power-up leaves
+* 0.1 to 0.4 V above its level. At 3.1 pA it left the string gate 75 mV high at release (typical).
+* Units of 0.42/2 put the replica's gate 34 mV above vss at slow_cold, where the sink fell into
+* triode and the time constant rose to 2.6 s. Units four times as wide for their length sit 45 mV
+* lower in Vsg at the same current, so the sink keeps about 110 mV there.
 xdivide_p1 d1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p2 d2 ibias d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p3 d3 ibias d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -101,17 +105,17 @@ xdivide_p8 d8 ibias d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 p
 xdivide_p9 d9 ibias d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p10 divide ibias d9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 ; ten in series, 0.25 nA
 xdivide_diode divide divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=8 m=8 ; eight units, 31 pA each
-xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32
-xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=32 m=32 ; ten in series of 32, 100 pA
-xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84 mult=3840 m=3840
+xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23 ; ten in series of 23, 72 pA
+xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 mult=3840 m=3840
 xdivide_clamp divide pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * STRING GATE FILTER
@@ -131,15 +135,15 @@ xgate_clear_hold clear_mid rstb gate_r gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.4
 xgate_set gate_r rst_late set_mid gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; isolated p-well at gate_r
 xgate_set_open set_mid rst_turned gate_pr gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; on from the fall of rst
 xgate_follow gate_pr out sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1.0 pF
-xgate_hold gate_pr vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 ; 0.11 pF, with the wiring a gate share of 0.88
+xgate_hold gate_pr vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 ; 0.84 pF, with the wiring a gate share of 0.54
 
 * VCM LOWPASS
-* A string like the feedback one, about 4 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
+* A string like the feedback one, about 5.5 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
 * so the gate swing moves no charge into plus.
-xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xlowpass4 l3 gate_pr plus vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass4 l3 gate_pr plus vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass_cap plus vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 xbypass vcm rst plus vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 ; isolated p-well at vcm
 * The dummy takes back the half channel that the bypass leaves on plus at release.
@@ -152,7 +156,10 @@ xinput_leak inp vss vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as
 * Power-up drags inp up through Cin while sum rises to vcm, and the off device alone takes seconds to
 * bring it back, which the preamp would carry to its output with a gain of 126 after release. rst holds
 * inp at vss instead. inp sits at zero bias against the substrate, so the junction adds no offset.
-xinput_reset inp rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* The switch is long because its off channel is the input's only real leak. At L = 0.5 it held inp
+* with about 2.3 GOhm at fast_hot, a 1.4 s high-pass against the piezo and Cin that pulled the low
+* corner of the whole preamp to 0.79 s.
+xinput_reset inp rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * WIRE ESTIMATES
 cw_sum sum vss 10f
