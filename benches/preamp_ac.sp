@@ -33,6 +33,10 @@ set num_threads=1
 save out
 
 * RUN-MODE GAIN
+save all
+op
+print v(out) v(vcm) v(xdut.sum) v(xdut.plus) v(xdut.gate_pr) v(xdut.gate_r) v(xdut.stage1) v(xdut.tail) v(xdut.load_plus) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(inp) v(ib_pre)
+save out
 ac lin 3 7.9 8.1
 meas ac gain_8hz find vdb(out) at=8
 if gain_8hz > 0

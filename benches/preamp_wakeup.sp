@@ -28,14 +28,25 @@ evref vref 0 vcm 0 1
 cw_pre_out pre_out 0 30f
 cw_vcm vcm 0 40f
 
+* STEP PACING
+* The sources below only place breakpoints. They keep the steps short at power-up, at the fall of
+* rst, at the late release of the reset switch 8 to 10 ms later and over the filter's first periods,
+* and the long settling runs with steps of up to 4 ms. A 0.5 ms limit over the whole run took more
+* than 30 minutes at fast_hot.
+vpace_rst pace_rst 0 pulse(0 1 0 0.1m 0.1m 0 0.2m 105)
+vpace_release pace_release 0 pulse(0 1 21m 10u 10u 0 20u 25)
+vpace_settle pace_settle 0 pulse(0 1 21.5m 0.1m 0.1m 0 0.2m 117)
+vpace_late pace_late 0 pulse(0 1 28m 10u 10u 0 20u 250)
+vpace_filter pace_filter 0 pulse(0 1 45m 0.5m 0.5m 0 1m 155)
+
 .control
 set num_threads=1
 save pre_out bp vcm xpre.plus xpre.sum xpre.gate_pr xpre.gate_r xpre.stage1 xpre.rst_late
-tran 0.2m 2.021 0 0.5m uic
+tran 0.2m 2.021 0 4m uic
 meas tran out_end avg v(pre_out) from=1.971 to=2.021
 meas tran bp_end avg v(bp) from=1.971 to=2.021
-meas tran out_rst avg v(pre_out) from=19m to=20.9m
-meas tran plus_rst avg v(xpre.plus) from=19m to=20.9m
+meas tran out_rst find v(pre_out) at=20.9m
+meas tran plus_rst find v(xpre.plus) at=20.9m
 meas tran plus_after avg v(xpre.plus) from=40m to=60m
 meas tran bp_50ms find v(bp) at=71m
 let dev = abs(v(pre_out) - out_end)

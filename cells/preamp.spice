@@ -23,6 +23,12 @@ xload_diode mirror mirror load_minus vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 
 xload_out stage1 mirror load_plus vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 xload_rminus load_minus vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=440 ; 2.5 MOhm, low enough to keep the pair saturated with plus at 0.35 V
 xload_rplus load_plus vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=440
+* The kit's res_xhigh_po passes less current at kilovolts than near zero, so a DC solver can park a
+* source node there with its load off. That was found at 19 kV with out at vss, which forward-biases
+* the reset switch's junction and pulls vcm to 0.46 V. A long diode on each source node passes only
+* femtoamperes at the 70 to 85 mV it runs at and removes that solution.
+xload_catch_minus load_minus load_minus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xload_catch_plus load_plus load_plus vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * SECOND STAGE
 xstage2 drive stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 ; gate near the mirror level
