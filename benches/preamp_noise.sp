@@ -24,6 +24,13 @@ cload out 0 0.5p
 xdut vdd 0 inp out out vcm ib_pre pd pdb rst rstb preamp_core
 xcell 0 0 0 0 0 0 0 0 0 0 preamp
 
+* Levels read from the settled transient of the gain bench, close enough for every corner. Without
+* them the solver can fall back to a transient operating point at slow_cold and find a dead amplifier.
+.nodeset v(vcm)=0.6 v(out)=0.6 v(xdut.sum)=0.6 v(xdut.plus)=0.6 v(xdut.f1)=0.6 v(xdut.f2)=0.6
++ v(xdut.f3)=0.6 v(xdut.l1)=0.6 v(xdut.l2)=0.6 v(xdut.l3)=0.6 v(xdut.tail)=1.42 v(xdut.stage1)=0.77
++ v(xdut.mirror)=0.45 v(xdut.miller)=0.77 v(xdut.load_minus)=0.08 v(xdut.load_plus)=0.08
++ v(xdut.gate_pr)=0.3 v(xdut.gate_r)=0.3 v(inp)=0
+
 .control
 set num_threads=1
 op
