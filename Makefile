@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: netlists
 
-netlists: deps $(SIM_NETLISTS)
+netlists: deps $(SIM_NETLISTS) build/joined/ota_bd.spice
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest klayout
@@ -23,11 +23,16 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/ota_bd.gds: layout/ota_bd.py
 	$(PYTHON) layout/ota_bd.py $@
 
-build/extracted/ota_bd.spice: build/gds/ota_bd.gds cells/ota_bd.spice signoff/ota_bd.toml
-	signoff extract signoff/ota_bd.toml ota_bd
+# signoff/fangm.toml gives ota_bd's layout; signoff/ota_bd.toml reads the joined copy below
+build/extracted/ota_bd.spice: build/gds/ota_bd.gds cells/ota_bd.spice signoff/fangm.toml
+	signoff extract signoff/fangm.toml ota_bd
 
 build/sim/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py --merge-series $< $@
+
+# the analog configuration simulates the extraction with its serpentine joined, as LVS merges it
+build/joined/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
+	$(PYTHON) scripts/sim_netlist.py --merge-only $< $@
 
 plots: build/gds/ota_bd.gds
 	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png

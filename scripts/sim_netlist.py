@@ -136,14 +136,16 @@ def main():
     parser.add_argument("target", type=pathlib.Path)
     parser.add_argument("--merge-series", action="store_true",
                         help="join serpentine segments of an extracted netlist")
+    parser.add_argument("--merge-only", action="store_true",
+                        help="join the segments and leave the resistors as extracted")
     arguments = parser.parse_args()
     text = arguments.source.read_text()
     if ".subckt" not in text.lower():
         sys.exit(f"{arguments.source}: no .subckt")
     arguments.target.parent.mkdir(parents=True, exist_ok=True)
-    if arguments.merge_series:
+    if arguments.merge_series or arguments.merge_only:
         text = merge_series(text)
-    arguments.target.write_text(convert(text))
+    arguments.target.write_text(text if arguments.merge_only else convert(text))
 
 
 if __name__ == "__main__":
