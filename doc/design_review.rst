@@ -88,3 +88,39 @@ that covers it. Status gives the latest figure and whether the finding is closed
      - A fixed pedestal current into Rout holds zero-input out about 10 mV above vref
      - ``rectifier_dc`` prints the pedestal; ``channel`` prints the zero-input level at each corner
      - Closed at the corners: zero-input out sits 11.6 / 8.8 / 13.8 mV above vref at typical / slow_cold / fast_hot (``rectifier_dc``). Under mismatch it is open, because the mismatch model is not built
+   * - 13
+     - Precharging Cavg by following in fast mode can't finish in 20 ms
+     - blocker
+     - rst ties Cavg to the averager's own input, which Rout holds at the zero-input level
+     - ``wakeup_average`` from power-up at every corner; ``averager_wakeup`` block bench
+     - Closed on the block bench: drift +0.08 / -0.27 / -0.31 mV at typical / slow_cold / fast_hot (``averager_wakeup``); whole channel -0.10 mV at typical and +0.15 mV at slow_cold (``wakeup``)
+   * - 14
+     - The averager's divider can sink only 54 times its replica current
+     - blocker
+     - NMOS divider units one replica Vgs above a dump node; a two-stage dump follower holds dump at Cavg
+     - ``averager_mean`` block bench (89 and 113 mVp at 10 and 15 Hz), step time constants, ripple
+     - Closed: worst mean error -0.38 / -0.19 / -0.73 %, time constants 4.3 to 4.5 / 6.5 to 6.7 / 3.2 to 3.3 s, ripple 0.20 / 0.18 / 0.25 mVpp
+   * - 15
+     - Cancelling the temperature coefficient alone leaves gain_8hz at 37.6 dB at slow_cold
+     - blocker
+     - Vgs-over-R bias for the filter; preamp at 41.2 dB; C1 trimmed for the extracted ota_bd; the rectifier no longer loads the filter output
+     - ``gain`` prints the preamp's and the filter's own 8 Hz gain beside the channel's
+     - Closed on the schematic with the extracted ota_bd: 40.24 / 39.29 / 40.84 dB (preamp 41.16 / 40.94 / 41.35 dB, filter -0.92 / -1.65 / -0.51 dB), at least 0.66 dB inside the limits
+   * - 16
+     - A 40-unit PMOS feedback string rectifies about as much as the NMOS one
+     - major
+     - Four PMOS units with wells at vcm; their gate follows out by 0.54, which balances the outer units
+     - ``preamp_tone_dc`` at 0.95 mVp, 70 C and 2.0 V from power-up; ``thd_2v0``
+     - Closed for the DC: +2.9 / +0.2 / +3.9 mV (row ``preamp_tone_dc``)
+   * - 17
+     - An averager time constant of 4 to 6 s can't hold over the corners
+     - major
+     - Own rows of 3 to 7 s; division 1:430; settling carried per corner in the error budget
+     - ``averager_mean`` step time constants at every corner; crossing runs
+     - Closed: 3.2 to 6.7 s at the corners, 3.4 to 5.8 s at the crossings (``doc/crossings.rst``)
+   * - 18
+     - The coupling node is pumped off its level by the signal
+     - major
+     - A coupling pseudo-resistor whose gate follows half the signal through a replica on the midpoint of Rin
+     - ``coupling_shift_0p1``, ``coupling_shift_0p95`` on the rectifier block bench; coupling node saved in the channel benches
+     - Open: the shifts meet on the block bench, but in the whole channel at zero input the coupling node climbs 126 mV above vref within 10 s at typical (``function``)
