@@ -90,32 +90,53 @@ above are means over the last tone cycle before 25 s.
 
 ## Using it
 
-The tools the project needs are ngspice 45, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy,
-scipy, matplotlib and pytest, GNU make, and `signoff`, the sign-off command installed on the
-machine. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The tools the project needs are ngspice 45, the SKY130 kit under `PDK_ROOT`, Magic and netgen
+(for the layout checks that signoff runs), Python 3 with numpy, scipy, matplotlib, pytest and the
+klayout module, GNU make, and `signoff`, the sign-off command installed on the machine. The last
+line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make run` | the whole channel at typical, 25 s at 0.3 mVp and at zero input, and its plot `doc/function_typical.png` |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws `build/gds/ota_bd.gds` |
+| `make plots` | redraws `doc/ota_bd_layout.png` from the GDS |
+| `make block BENCH=NAME CORNER=C` | one design deck of `benches/blocks.toml` |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. The other design configurations
+(`benches/preamp.toml`, `benches/rectifier.toml`, `benches/crossings.toml`) run with
+`signoff sim CONFIG BENCH --corner C`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `filter.spice` and `fangm.spice` are parents that decks include |
-| benches/ | ngspice decks, one a row, and the block decks of the design review |
-| fangm/ | the measurements that the post scripts of the decks use |
-| scripts/ | the simulation copy of each cell (`sim_netlist.py`) and the plot |
-| signoff/ | the configuration, the locked limits copied unchanged, and `pending` |
-| doc/ | design review, failure notes, CPU record, plots |
-| tests/ | pytest for the measurements, with cases in tests/cases |
+| layout/ | `ota_bd.py`, which draws ota_bd with klayout.db |
+| benches/ | ngspice decks, one a row; the command benches `smallsignal.py`, `stability.py` and `mismatch.py`; the loop circuits in `benches/loops/`; design configurations |
+| fangm/ | the measurements of the post scripts, and `spice.py`, which runs the command benches' decks |
+| model/ | the rectifier and averager equations that the mismatch bench applies |
+| scripts/ | the simulation copy of each cell (`sim_netlist.py`) and the plots |
+| signoff/ | the configurations, the locked limits copied unchanged, and `pending` |
+| doc/ | design review, failure notes, crossing runs, CPU record, plots |
+| tests/ | pytest for the measurements, the model and the netlist copy, with cases in tests/cases |
 
 Simulation uses `build/sim/CELL.spice`, written by `scripts/sim_netlist.py` from `cells/`. ngspice
 evaluates the kit's res_xhigh_po body as a behavioural resistor, which drops its temperature
 coefficient and its noise. The copy scales each body length by a factor that
 `benches/xhigh_tc.spice` computes from the run's temperature, and adds the thermal noise of a
 plain resistor of the same value. The schematics in `cells/` stay as drawn.
+
+ota_bd is drawn, and its `build/sim` copy comes from Magic's extraction (`signoff extract`), with
+the 450-odd segments of each degeneration serpentine joined into one resistor, as LVS merges them,
+their inner nets' capacitance split to its ends, and the coefficient and noise restored as above.
+`signoff/ota_bd.toml` checks the layout (DRC, LVS, extraction) and the transconductance on the
+joined extraction, which keeps ngspice's dropped coefficient; the channel benches simulate the
+restored copy.
+
+The channel's DC problem hangs on TOhm pseudo-resistors and picosiemens, and ngspice's own
+operating point falls back to its transient op and a false state. The small-signal and loop
+benches therefore settle the circuit by a transient from power-up and solve its operating point by
+Newton from the settled node voltages, stepping gmin from 1e-13 down to the configured 1e-17
+(`fangm/spice.py`); each prints the gmin it reached.
