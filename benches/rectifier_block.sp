@@ -53,9 +53,10 @@ set keep = ""
 * Each tone is measured over whole cycles once the filter's slow mode has decayed. The input
 * amplitudes follow the filter's gain at each frequency. After release the filter output settles
 * onto its own offset, about a millivolt, and the coupling node follows it for seconds, so out
-* at zero input would carry that millivolt rectified. The zero level of out is therefore read
-* during precharge, where rst holds the coupling node on vref as the pseudo-resistor does once
-* settled. The coupling node's shift is taken against the zero-input run over the same window.
+* at zero input carries that millivolt rectified until the pseudo-resistor has pulled the
+* coupling node back onto vref. The zero-input run therefore lasts 25 s and the zero level of out
+* is read over its last second. The coupling node's shift is taken against the zero-input run
+* over the tone's own window, where both carry the same filter offset.
 compose amps values 0 11.1m 105m 12.6m 119m
 compose tones values 10 10 10 15 15
 compose names values 0 1 2 3 4
@@ -69,18 +70,35 @@ foreach case 0 1 2 3 4
   let t0 = 0.8
   let t1 = t0 + 8/f
   let tstop = t1 + 1m
+  let tmax = 0.2m
+  if $case = 0
+    let tstop = 25.001
+    let tmax = 1m
+  end
+  let t2 = tstop - 1.001
+  let t3 = tstop - 1m
   let t0b = t0 + 1/f
   let t1a = t1 - 1/f
-  tran 0.1m $&tstop 0 0.2m
+  tran 0.1m $&tstop 0 $&tmax
   meas tran out_mean avg v(rect_out) from=$&t0 to=$&t1
   meas tran out_rest avg v(rect_out) from=15m to=19.9m
+  meas tran out_settled avg v(rect_out) from=$&t2 to=$&t3
+  meas tran cn_settled avg v(xrect.cn) from=$&t2 to=$&t3
+  meas tran vref_settled avg v(vref) from=$&t2 to=$&t3
   meas tran cn_mean avg v(xrect.cn) from=$&t0 to=$&t1
   meas tran cn_early avg v(xrect.cn) from=$&t0 to=$&t0b
   meas tran cn_late avg v(xrect.cn) from=$&t1a to=$&t1
   meas tran vref_mean avg v(vref) from=$&t0 to=$&t1
   meas tran idd avg i(vsupply) from=$&t0 to=$&t1
 
-  let out_mean_keep = out_mean - out_rest
+  let out_mean_keep = out_mean
+  let out_settled_keep = out_settled - vref_settled
+  let out_rest_keep = out_rest - vref_settled
+  let cn_settled_keep = cn_settled - vref_settled
+  set out_settled_keep = "$&out_settled_keep"
+  set out_rest_keep = "$&out_rest_keep"
+  set cn_settled_keep = "$&cn_settled_keep"
+  set out_settled_abs = "$&out_settled"
   let cn_mean_keep = cn_mean
   let cn_drift = cn_late - cn_early
   let idd_keep = idd
@@ -107,17 +125,21 @@ foreach case 0 1 2 3 4
   let idd = $idd_keep
 
   if $case = 0
-    let out_zero = out_mean
     let cn_zero = cn_mean
-    let idd_rest = idd
-    set out_zero_keep = "$&out_zero"
+    set out_zero_keep = $out_settled_abs
     set cn_zero_keep = "$&cn_zero"
     let idd_na = 1e9*idd
     let cn_offset_mv = 1000*$cn_offset_keep
+    let cn_settled_mv = 1000*$cn_settled_keep
+    let out_zero_mv = 1000*$out_settled_keep
+    let out_precharge_mv = 1000*$out_rest_keep
     echo "block_idd_rest_na = $&idd_na"
     echo "block_cn_offset_mv = $&cn_offset_mv"
+    echo "block_cn_settled_mv = $&cn_settled_mv"
+    echo "block_out_zero_mv = $&out_zero_mv"
+    echo "block_out_precharge_mv = $&out_precharge_mv"
   else
-    let rect_mean = out_mean
+    let rect_mean = out_mean - $out_zero_keep
     let error_pct = 100*(rect_mean/(2/pi*bp_amp) - 1)
     let cn_shift_mv = 1000*(cn_mean - $cn_zero_keep)
     let cn_drift_mv = 1000*$cn_drift_keep

@@ -85,6 +85,7 @@ foreach level 0 10m
   save v(xrect.cn) v(vref) v(bp)
   tran 1m 6.5 0 10m
   linearize v(xrect.cn) v(vref) v(bp)
+  wrdata coupling_{$level}.dat v(xrect.cn) v(vref) v(bp)
   if $level = 0
     let cn_base = v(xrect.cn) - v(vref)
     let bp_base = v(bp) - v(vref)
