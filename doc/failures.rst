@@ -95,11 +95,12 @@ The feedback time constant was 1.4 s at typical but 0.09 s at fast_hot. Every in
 40-unit NMOS string sat on an n+ junction in a p-well tied to out, and at 70 C each junction's
 zero-bias conductance (about 0.9 pS) shorted part of the string.
 
-Fix: four PMOS units (W 0.42, L 2) with their n-wells at vcm and a gate set by a replica on out,
-biased from bias_ref's Vgs-over-R branch. The time constant is now 1.36 / 2.59 / 0.79 s at
-typical / slow_cold / fast_hot (``preamp_tau``), so fast_hot still misses the 1 to 3 s window. At
-slow_cold the replica's gate sits at 34 mV, its NMOS sink is in triode, and the time constant rises.
-Open, with the string's rectification below.
+Fix: four PMOS units with their n-wells at vcm and a gate set by a replica on out, biased from
+bias_ref's Vgs-over-R branch. Two more causes came up on the way: at slow_cold the replica's gate
+sat at 34 mV and its NMOS sink was in triode, and at fast_hot the off input reset switch (0.42/0.5)
+held inp with about 2.3 GOhm, a 1.4 s high-pass against the piezo and Cin. Units of 0.84/1 (the
+replica's Vsg is 45 mV lower) and an input reset switch of L = 8 give 1.96 / 2.63 / 1.24 s
+(``preamp_tau``). At the slow_hot crossing it reads 4.5 s (``doc/crossings.rst``).
 
 Preamp string gate replica
 --------------------------
@@ -201,9 +202,9 @@ and the cause was the preamp's output moving after release while its summing nod
 - Power-up dragged inp up through Cin, and only an off PMOS brought it back, which the preamp
   carried to its output at a gain of 126. rst now holds inp at vss.
 - A reset switch with its p-well at vcm latched at power-up at fast_hot (out at 4 mV, the switch's
-  junction forward-biased, vcm pulled to 0.38 V). Lowering the load degeneration to 2.5 MOhm removed
-  it on the power-up transient; a bench that starts from an operating point still finds it at
-  typical and 70 C (``preamp_dc_tone``). Open.
+  junction forward-biased, vcm pulled to 0.38 V). The root was a load source node parked at
+  kilovolts (see the rectifier's latch below); long diodes on those nodes remove it, and the
+  benches that start from an operating point converge again.
 - The string gate's replica slews its gate divider at about 20 V/s at any size, so the gate was 75
   to 200 mV high at release. rst now clears the gate and the replica pulls it up from below.
 - A W 18 boost device put the first stage 5.4 mV off its run-mode level in rst, 4 mV at the output.
@@ -216,17 +217,29 @@ with all of them (whole channel).
 
 Preamp string rectification at 70 C
 -----------------------------------
-With 105 mVp at the output, 2.0 V and 70 C, the preamp's output DC sits 24.8 mV (slow_cold) and
-31.7 mV (fast_hot) above its zero-input value (``preamp_dc_tone``), against 10 mV. The four-unit PMOS
-string still conducts unevenly over a cycle at 70 C. Open.
+With 105 mVp at the output, 2.0 V and 70 C, the preamp's output DC sat 24.8 mV (slow_cold) and
+31.7 mV (fast_hot) above its zero-input value, against 10 mV. Over a cycle the string's inner nodes
+showed the units next to sum driven far harder than the unit next to out: the gate followed out by
+0.89, well above n/2.
+
+Fix: a gate share of 0.54 (``xgate_hold`` 0.84 pF against 1.0 pF to out), at which the outer units
+are off by equal and opposite amounts and cancel. The shift is +2.9 / +0.2 / +3.9 mV from power-up
+(``preamp_tone_dc``). The share is a fixed ratio, centred on the three corners at 70 C and 2.0 V.
 
 Rectifier latch at slow_cold in the channel
 -------------------------------------------
-In the whole channel at slow_cold with a 0.1 mVp tone present through release (``gain``), the
-rectifier's x fell to 0.23 V within 5 ms of the preamp's late release and stayed there, sinking
-54 nA, while the coupling node sat 28 mV under vref. The filter's output, loaded through Cc by the
-input device's unbootstrapped gate, then read 4.7 dB under its block figure at 8 Hz. The same
-channel at zero input did not latch (``wakeup``). Open.
+In the whole channel the rectifier's amplifier could fall onto a false state: with a 1 ms step
+limit at typical, its diode load node went to -0.53 V at release because the load's source node had
+parked in the kit resistor's kilovolt solution, where res_xhigh_po passes almost nothing. The
+sourcing half then stayed fully on, x sat 0.43 V above the coupling node, the p-well on x
+forward-biased the coupling node's junctions, and the coupling node climbed 110 mV in 25 s (out
+1.35 V at 25 s, ``function`` -1307 %). A 0.1 ms step limit did not latch. At slow_cold the same
+family of states showed as x stuck at 0.23 V after release with a tone present (``gain``).
+
+Fix: long diode-connected NMOS devices (0.42/4) on the degeneration source nodes, which pass
+femtoamperes at their 83 mV and remove the kilovolt solution. The same 1 ms-step run then settles
+the coupling node to -0.001 mV of vref at 25 s. The preamp's load source nodes had the same
+solution and got the same diodes.
 
 Loop benches on false operating points
 --------------------------------------
@@ -236,3 +249,11 @@ vcm at 0.46 V); the averager's fast-mode measure failed and voided every row. Ea
 own block and bias_ref (``benches/loops``), settled by a transient and solved as the whole channel
 is (``benches/stability.py``). With rst and the divider both on, the averager's settling transient
 crawled at microsecond steps, so the dump case settles in fast mode and is solved with fast low.
+
+Coupling time constant and the vref buffer in precharge
+-------------------------------------------------------
+The rectifier's single-unit coupling pseudo-resistor, sized without the input device's gate load,
+gave 6.5 to 7.2 s with Cc. A second matched unit gives 3.3 to 3.6 s (``rectifier_coupling``). The
+vref buffer's 30 pF precharge Miller capacitor left a right-half-plane zero that held its loop
+margin at 44.9 deg in precharge; a 6 MOhm series resistor moves the zero into the left half-plane
+and gives 58 to 60 deg (``stability``).
