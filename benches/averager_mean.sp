@@ -64,6 +64,7 @@ rtrough1 trough1 0 1meg
 rtrough2 trough2 0 1meg
 rtrough3 trough3 0 1meg
 rtrough4 trough4 0 1meg
+.include benches/xhigh_tc.spice
 xrin_copy signal sense 0 sky130_fd_pr__res_xhigh_po w=0.35 l={(678 - 0.0592)*xhigh_tcf + 0.0592}
 vsense sense 0 0
 fsignal 0 in vsense 1

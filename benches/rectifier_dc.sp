@@ -105,8 +105,9 @@ let idd_na = 1e9*idd
 * Each half must carry 50 nA. The sourcing half is read after a step, the sinking half at the end
 * of a ramp that takes the coupling node past the sink's limit, where x stops following. A step
 * would open a gap of half a volt between the coupling node and x, whose p-well junctions then clamp
-* the coupling node. rin is read from the body of its two halves in the simulation copy.
-let rin = @r.xdut.rxrin_a_noise[resistance] + @r.xdut.rxrin_b_noise[resistance]
+* the coupling node. rin is read from the heads and bodies of its two halves in the simulation copy.
+let rin = @r.xdut.rxrin_a_head0[resistance] + @r.xdut.rxrin_a_body[resistance] + @r.xdut.rxrin_a_head1[resistance]
+let rin = rin + @r.xdut.rxrin_b_head0[resistance] + @r.xdut.rxrin_b_body[resistance] + @r.xdut.rxrin_b_head1[resistance]
 let source_na = 1e9*rmax/rin
 let sink_na = -1e9*rmin/rin
 let track_pos_mv = 1000*(rmax - dmax)

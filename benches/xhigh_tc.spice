@@ -1,7 +1,8 @@
-* RES_XHIGH_PO TEMPERATURE COEFFICIENT
+* RES_XHIGH_PO TEMPERATURE COEFFICIENT FOR A BENCH'S OWN RESISTOR
 * The kit's body resistor depends on its own voltage, so ngspice treats it as behavioural and drops
-* tc1 and tc2. The factor below scales the body length of every res_xhigh_po in build/sim before the
-* deck's own analyses run. tc1 and tc2 are the kit's resbody values.
+* tc1 and tc2. A bench that places a res_xhigh_po of its own scales its body length by xhigh_tcf,
+* which this sets from the run's temperature before the deck's analyses; tc1 and tc2 are the kit's
+* resbody values. The cells' own resistors are drawn linear in build/sim (scripts/sim_netlist.py).
 .param xhigh_tcf = 1
 Rxhigh_rs xhigh_rs 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 .control

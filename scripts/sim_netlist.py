@@ -1,32 +1,49 @@
 #!/usr/bin/env python3
-"""Write the simulation copy of a cell netlist, with the res_xhigh_po temperature coefficient and noise restored."""
+"""Write the simulation copy of a cell netlist, with each res_xhigh_po as linear resistors."""
 import argparse
 import pathlib
 import re
 import sys
 
-# ngspice treats the kit's res_xhigh_po body as a behavioural resistor because it depends on its own
-# voltage, so it drops tc1 and tc2 and makes no noise. Each body length is scaled by xhigh_tcf, which
-# benches/xhigh_tc.spice sets from the run's temperature, and a floating current source copies the
-# thermal noise of a plain resistor of the same value. Neither changes DC or transient results, and the
+# The kit's res_xhigh_po body depends on its own voltage, so ngspice treats it as a behavioural
+# resistor: it drops tc1 and tc2, makes no noise, and its voltage coefficient turns negative at
+# kilovolts, where Newton can park a node on a false solution in the middle of a transient. The copy
+# draws each instance as the kit's subcircuit draws it (two heads, the body, and the poly-to-
+# substrate capacitance at each end) with linear resistors that carry the kit's temperature
+# coefficients, sheet resistance, corner and mismatch. Only the voltage coefficient is left out,
+# which moves these resistors by under 0.05 % at the few hundred millivolts they see here. The
 # schematic in cells/ stays as drawn.
 INSTANCE = re.compile(r"(?i)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po(_0p35)?\b")
 NUMBER = r"([0-9.]+(?:e[-+]?[0-9]+)?)"
-LENGTH = re.compile(rf"(?i)(\bl\s*=\s*){NUMBER}\b")
+LENGTH = re.compile(rf"(?i)\bl\s*=\s*{NUMBER}\b")
 WIDTH = re.compile(rf"(?i)\bw\s*=\s*{NUMBER}\b")
-END_LENGTH = 0.0592
+MODELS = [
+    ".model fangm_xhigh_body r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25",
+    ".model fangm_xhigh_head r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25",
+]
 
 
-def body_resistance(width, length):
-    """The kit's body resistance as a brace expression: sheet resistance times squares."""
+def linear_resistor(name, r0, r1, sub, width, length):
+    """The kit's res_xhigh_po as linear heads and body, with its end capacitances."""
     narrow = 0.0672 * max(0.69 - width, 0.0)
-    return (f"{{sw_sky130_fd_pr__res_xhigh_po_rs*(({length:g} - {END_LENGTH})*xhigh_tcf)"
-            f"/({width:g} - 0.056 + 2*sw_polycd - {narrow:g})}}")
+    effective = f"({width:g} - 0.056 + 2*sw_polycd - {narrow:g})"
+    head = (f"{{188.2/({effective} + 1.41)*sw_poly_head_res*(1 + sw_mm_sky130_fd_pr__res_generic_po_head"
+            f"*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt({width:g}))}}")
+    body = (f"{{sw_sky130_fd_pr__res_xhigh_po_rs*{length - 0.0592:g}/{effective}*(1 + sw_mm_sky130_fd_pr__res_xhigh_po"
+            f"*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt({width * length:g}))}}")
+    capacitor = f"sky130_fd_pr__model__parasitic__cap_p2ps w={{{width:g} - 0.056 + 2*sw_polycd}} l={length + 2.08:g} m=0.5"
+    return [f"R{name}_head0 {r0} {name}_t1 fangm_xhigh_head r={head}",
+            f"R{name}_body {name}_t1 {name}_t2 fangm_xhigh_body r={body}",
+            f"R{name}_head1 {name}_t2 {r1} fangm_xhigh_head r={head}",
+            f"X{name}_c0 {r0} {sub} {capacitor}",
+            f"X{name}_c1 {r1} {sub} {capacitor}"]
 
 
 def convert(text):
-    lines = []
+    lines, models_placed = [], False
     for line in text.splitlines():
+        if line.strip().lower().startswith(".subckt"):
+            models_placed = False
         instance = INSTANCE.match(line)
         if not instance:
             lines.append(line)
@@ -36,16 +53,12 @@ def convert(text):
         fixed = instance.group(5) is not None
         if not length or bool(width) == fixed:
             raise ValueError(f"res_xhigh_po without numeric w and l: {line.strip()}")
-        body_width = 0.35 if fixed else float(width.group(1))
-        value = float(length.group(2))
-        scaled = f"{length.group(1)}{{({value:g} - {END_LENGTH})*xhigh_tcf + {END_LENGTH}}}"
-        lines.append(line[:length.start()] + scaled + line[length.end():])
-
-        name, r0, r1 = instance.group(1), instance.group(2), instance.group(3)
-        noise = f"{name}_noise"
-        lines.append(f"R{noise} {noise} 0 {body_resistance(body_width, value)}")
-        lines.append(f"V{noise} {noise} 0 0")
-        lines.append(f"F{noise} {r0} {r1} V{noise} 1")
+        if not models_placed:
+            lines.extend(MODELS)
+            models_placed = True
+        name, r0, r1, sub = instance.group(1, 2, 3, 4)
+        lines.extend(linear_resistor(name, r0, r1, sub, 0.35 if fixed else float(width.group(1)),
+                                     float(length.group(1))))
     return "\n".join(lines) + "\n"
 
 

@@ -8,21 +8,33 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import sim_netlist  # noqa: E402
 
 
-def test_body_length_scaled_and_noise_added():
+def test_resistor_drawn_as_linear_heads_body_and_end_capacitors():
     text = ".subckt cell a b vss\nxr1 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=678 $ 5 MOhm\n.ends\n"
     lines = sim_netlist.convert(text).splitlines()
-    assert "l={(678 - 0.0592)*xhigh_tcf + 0.0592}" in lines[1]
-    assert lines[2].startswith("Rxr1_noise xr1_noise 0 {sw_sky130_fd_pr__res_xhigh_po_rs*((678 - 0.0592)*xhigh_tcf)")
-    assert lines[3] == "Vxr1_noise xr1_noise 0 0"
-    assert lines[4] == "Fxr1_noise a b Vxr1_noise 1"
+    assert lines[1:3] == sim_netlist.MODELS
+    assert lines[3].startswith("Rxr1_head0 a xr1_t1 fangm_xhigh_head r={188.2/")
+    assert lines[4].startswith("Rxr1_body xr1_t1 xr1_t2 fangm_xhigh_body r={sw_sky130_fd_pr__res_xhigh_po_rs*677.941/")
+    assert "AGAUSS(0,1.0,1)/sqrt(237.3)" in lines[4]
+    assert lines[5].startswith("Rxr1_head1 xr1_t2 b fangm_xhigh_head")
+    assert lines[6] == "Xxr1_c0 a vss sky130_fd_pr__model__parasitic__cap_p2ps w={0.35 - 0.056 + 2*sw_polycd} l=680.08 m=0.5"
+    assert lines[7].startswith("Xxr1_c1 b vss ")
+    assert lines[8] == ".ends"
+
+
+def test_models_once_in_each_subcircuit():
+    text = (".subckt one a b vss\nxr1 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=10\n"
+            "xr2 b a vss sky130_fd_pr__res_xhigh_po w=0.35 l=20\n.ends\n"
+            ".subckt two a vss\nxr3 a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=30\n.ends\n")
+    lines = sim_netlist.convert(text).splitlines()
+    assert lines.count(sim_netlist.MODELS[0]) == 2
+    assert lines.index(".subckt two a vss") < len(lines) - lines[::-1].index(sim_netlist.MODELS[0]) - 1
 
 
 def test_extracted_fixed_width_resistor():
     text = ".subckt ota_bd a b vss\nX0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=235\n.ends\n"
     lines = sim_netlist.convert(text).splitlines()
-    assert lines[1] == "X0 a b vss sky130_fd_pr__res_xhigh_po_0p35 l={(235 - 0.0592)*xhigh_tcf + 0.0592}"
-    assert lines[2].endswith("/(0.35 - 0.056 + 2*sw_polycd - 0.022848)}")
-    assert lines[4] == "FX0_noise a b VX0_noise 1"
+    assert lines[4].startswith("RX0_body X0_t1 X0_t2 fangm_xhigh_body r={sw_sky130_fd_pr__res_xhigh_po_rs*234.941/(0.35 ")
+    assert lines[6].endswith("l=237.08 m=0.5")
 
 
 def test_fixed_width_resistor_with_a_width_fails():
