@@ -9,12 +9,21 @@ A 10 MOhm res_xhigh_po read the same value at 27 C and at 70 C, and a divider ma
 the noise of its partner in ``.noise``. The kit's body resistor depends on its own voltage, so ngspice
 evaluates it as a behavioural element, which drops ``tc1`` and ``tc2`` of its model and makes no
 noise. A later ``.param`` or ``.subckt`` of the same name is ignored, and ``alterparam`` can't reach the
-kit's sheet-resistance parameter.
+kit's sheet-resistance parameter. Its voltage coefficient also turns the body's resistance negative
+at kilovolts, and in the whole channel Newton parked degeneration nodes there in the middle of
+transients: a node fell to -0.8 V, the rectifier's amplifier latched with its sourcing half on, and
+out ramped to 1.1 V within 25 s at 0.3 and 0.95 mVp (``function`` +3859 %, ``average_0p95`` +1220 %
+at typical and +6894 % at slow_cold).
 
-Fix: ``scripts/sim_netlist.py`` writes the simulated copy of each cell in ``build/sim``. It scales
-every body length by ``xhigh_tcf``, which ``benches/xhigh_tc.spice`` computes from the run's
-temperature and the corner's sheet resistance before any analysis, and it adds a floating noise
-current of a plain resistor of the same value. The schematics in ``cells/`` are left as drawn.
+Fix: ``scripts/sim_netlist.py`` writes the simulated copy of each cell in ``build/sim``, where every
+res_xhigh_po is drawn as the kit's subcircuit draws it (two heads, the body and the poly-to-substrate
+capacitance at each end) with linear resistors that carry the kit's temperature coefficients,
+sheet resistance, corner and mismatch, and make their own thermal noise. Only the voltage
+coefficient is left out, which moves these resistors by under 0.05 % at the few hundred millivolts
+they see. The same 0.3 mVp run at typical then holds the rectifier in its state through 12 s. The
+schematics in ``cells/`` are left as drawn. An earlier copy scaled each body length by a factor set
+from the temperature and added a noise current; it restored the coefficient but not the false
+states.
 
 Operating point of the whole channel
 ------------------------------------
@@ -257,3 +266,19 @@ gave 6.5 to 7.2 s with Cc. A second matched unit gives 3.3 to 3.6 s (``rectifier
 vref buffer's 30 pF precharge Miller capacitor left a right-half-plane zero that held its loop
 margin at 44.9 deg in precharge; a 6 MOhm series resistor moves the zero into the left half-plane
 and gives 58 to 60 deg (``stability``).
+
+Zero-input level under mismatch
+-------------------------------
+Over 30 mismatch samples the averager's untrimmed offset spread with a sigma of 12 mV (mean -0.7 mV,
+worst -22.5 mV), mostly the current mismatch of its degenerated OTA's mirrors against its 21 nS, and
+with a 10 mV pedestal 7 samples took out below vref (``mismatch_zero_level``, worst -11.5 mV). The
+pedestal is now 6 nA into Rout, 30 mV. A smaller averager offset (larger mirror devices) would let it
+shrink again.
+
+Power-down bench
+----------------
+With pd held high every node floats near a rail, and at the channel decks' reltol of 1e-4 ngspice
+crawled at microsecond steps: the 50 ms run at typical passed signoff's 30-minute limit. At slow_cold
+the mean supply current over the window read -0.0005 nA, charge still leaving the capacitors. The
+deck now runs at the default reltol (nothing switches there) for 1 s and averages the last 0.1 s:
+0.023 / 0.003 / 0.60 nA at typical / slow_cold / fast_hot, in about 6 s a corner.

@@ -124,16 +124,17 @@ means that everything that failed is on the list in `signoff/pending`.
 
 Simulation uses `build/sim/CELL.spice`, written by `scripts/sim_netlist.py` from `cells/`. ngspice
 evaluates the kit's res_xhigh_po body as a behavioural resistor, which drops its temperature
-coefficient and its noise. The copy scales each body length by a factor that
-`benches/xhigh_tc.spice` computes from the run's temperature, and adds the thermal noise of a
-plain resistor of the same value. The schematics in `cells/` stay as drawn.
+coefficient and its noise, and whose voltage coefficient gives Newton false solutions at kilovolts.
+The copy draws each res_xhigh_po as the kit's subcircuit draws it, with linear resistors that carry
+the kit's coefficients, sheet resistance, corner and mismatch and make their own noise; only the
+voltage coefficient, under 0.05 % here, is left out. The schematics in `cells/` stay as drawn.
 
 ota_bd is drawn, and its `build/sim` copy comes from Magic's extraction (`signoff extract`), with
 the 450-odd segments of each degeneration serpentine joined into one resistor, as LVS merges them,
-their inner nets' capacitance split to its ends, and the coefficient and noise restored as above.
+their inner nets' capacitance split to its ends, and drawn linear as above.
 `signoff/ota_bd.toml` checks the layout (DRC, LVS, extraction) and the transconductance on the
-joined extraction, which keeps ngspice's dropped coefficient; the channel benches simulate the
-restored copy.
+joined extraction with the kit's own resistor, whose temperature coefficient ngspice drops; the
+channel benches simulate the linear copy.
 
 The channel's DC problem hangs on TOhm pseudo-resistors and picosiemens, and ngspice's own
 operating point falls back to its transient op and a false state. The small-signal and loop
