@@ -4,7 +4,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all deps netlists layout plots run test pytest signoff block clean
+.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record
 
 all: netlists
 
@@ -58,3 +58,10 @@ clean:
 CORNER ?= typical
 block: netlists
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
+
+# the channel bench at typical with gmin and abstol ten times lower than configured (doc/gmin_record.rst)
+gmin-record: netlists
+	mkdir -p build/gmin
+	sed 's/^options = "gmin=1e-17 abstol=1e-16"$$/options = "gmin=1e-18 abstol=1e-17"/' signoff/fangm.toml > build/gmin/fangm.toml
+	grep -q 'gmin=1e-18 abstol=1e-17' build/gmin/fangm.toml
+	signoff sim build/gmin/fangm.toml channel --corner typical --out build/gmin/run
