@@ -38,55 +38,39 @@ echo "pm_deg = $&pm_deg"
 echo "crossover_hz = $&crossover_hz"
 echo "loop_8hz_db = $&loop_8hz_db\""""
 
-# a follower: T = H/(1 - H), with H from the node pair given
-FOLLOWER = """let pm_deg = 0
-let crossover_hz = 0
-ac dec 20 1m 1meg
-let t = v({output})/(v({input}) - v({output}))
-let magnitude = mag(t)
-let phase = cph(t)*180/pi
-let turns = floor(phase[0]/360 + 0.5)
-let phase = phase - 360*turns
-meas ac crossover_hz when magnitude=1 fall=1
-meas ac lag find phase at=crossover_hz
-let pm_deg = 180 + lag
-echo "pm_deg = $&pm_deg"
-echo "crossover_hz = $&crossover_hz\""""
+def margin(transfer, start, prefix="", drive=None, dc_gain=False):
+    """Control lines that run .ac, unwrap the loop gain's phase and print its crossover and margin."""
+    lines = [f"let {prefix}pm_deg = 0", f"let {prefix}crossover_hz = 0"]
+    if drive:
+        lines.append(f"alter {drive} acmag = 1")
+    lines += [f"ac dec 20 {start} 1meg", f"let t = {transfer}", "let magnitude = mag(t)"]
+    if dc_gain:
+        lines.append("let dc_gain = magnitude[0]")
+    lines += ["let phase = cph(t)*180/pi",
+              "let turns = floor(phase[0]/360 + 0.5)",
+              "let phase = phase - 360*turns",
+              f"meas ac {prefix}crossover_hz when magnitude=1 fall=1",
+              f"meas ac {prefix}lag find phase at={prefix}crossover_hz",
+              f"let {prefix}pm_deg = 180 + {prefix}lag",
+              f'echo "{prefix}pm_deg = $&{prefix}pm_deg"',
+              f'echo "{prefix}crossover_hz = $&{prefix}crossover_hz"']
+    if dc_gain:
+        lines.append('echo "dc_gain = $&dc_gain"')
+    if drive:
+        lines.append(f"alter {drive} acmag = 0")
+    return "\n".join(lines) + "\n"
 
-RECTIFIER = """let pm_deg = 0
-let crossover_hz = 0
-alter vforce acmag = 1
-ac dec 20 1 1meg
-let t = v(xrect.x)/(v(xrect.cn) - v(xrect.x))
-let magnitude = mag(t)
-let dc_gain = magnitude[0]
-let phase = cph(t)*180/pi
-let turns = floor(phase[0]/360 + 0.5)
-let phase = phase - 360*turns
-meas ac crossover_hz when magnitude=1 fall=1
-meas ac lag find phase at=crossover_hz
-let pm_deg = 180 + lag
-echo "pm_deg = $&pm_deg"
-echo "crossover_hz = $&crossover_hz"
-echo "dc_gain = $&dc_gain"
-alter vforce acmag = 0
-"""
 
-VREF_BUFFER = """let vref_pm_deg = 0
-let vref_crossover_hz = 0
-alter vcm_drive acmag = 1
-ac dec 20 1 1meg
-let h = v(vref)/v(rect_vcm)
-let t = h/(1 - h)
-let magnitude = mag(t)
-let phase = cph(t)*180/pi
-let turns = floor(phase[0]/360 + 0.5)
-let phase = phase - 360*turns
-meas ac vref_crossover_hz when magnitude=1 fall=1
-meas ac vref_lag find phase at=vref_crossover_hz
-let vref_pm_deg = 180 + vref_lag
-echo "vref_pm_deg = $&vref_pm_deg"
-echo "vref_crossover_hz = $&vref_crossover_hz\""""
+def follower(node_in, node_out):
+    """A follower's loop: T = H/(1 - H), with H from the node pair given."""
+    return margin(f"v({node_out})/(v({node_in}) - v({node_out}))", "1m")
+
+
+# x is the rectifier loop's inverting input, so T = H/(1 - H) with H = x/cn
+RECTIFIER = margin("v(xrect.x)/(v(xrect.cn) - v(xrect.x))", "1", drive="vforce", dc_gain=True)
+
+# vcm is the non-inverting input of the vref buffer: T = H/(1 - H) with H = vref/vcm
+VREF_BUFFER = margin("(v(vref)/v(rect_vcm))/(1 - v(vref)/v(rect_vcm))", "1", prefix="vref_", drive="vcm_drive")
 
 RECTIFIER_LEVELS = [-0.105, -0.04, -0.01, -0.002, 0.002, 0.01, 0.04, 0.105]
 
@@ -125,12 +109,12 @@ def main():
     # AVERAGER, NORMAL AND FAST, AND ITS DUMP FOLLOWER
     settle = "tran 0.1m 60m 0 0.1m uic"
     normal = case("averager_normal", "averager", {"fast": 0, "settle_fast": 0, "dump": 0}, settle,
-                  FOLLOWER.format(input="avg_in", output="xavg.cavg"), *context)
+                  follower("avg_in", "xavg.cavg"), *context)
     fast = case("averager_fast", "averager", {"fast": 1, "settle_fast": 1, "dump": 0}, settle,
-                FOLLOWER.format(input="avg_in", output="xavg.cavg"), *context)
+                follower("avg_in", "xavg.cavg"), *context)
     # the settling transient keeps fast high here: with rst and the divider both on, ngspice crawls
     dump = case("averager_dump", "averager", {"fast": 0, "settle_fast": 1, "dump": 1}, settle,
-                FOLLOWER.format(input="xavg.cavg", output="xavg.dump"), *context)
+                follower("xavg.cavg", "xavg.dump"), *context)
     printed.update(averager_normal_pm_deg=normal["pm_deg"], averager_normal_crossover_hz=normal["crossover_hz"],
                    averager_fast_pm_deg=fast["pm_deg"], averager_fast_crossover_hz=fast["crossover_hz"],
                    averager_dump_pm_deg=dump["pm_deg"], averager_dump_crossover_hz=dump["crossover_hz"],
