@@ -1,9 +1,9 @@
 Corner crossings
 ================
 
-The three sign-off corners move process, supply, temperature and the passives together. We ran each
-block's shortest bench once at the crossings that the specification's ranges allow, outside CI, from
-``benches/crossings.toml``:
+The three sign-off corners move process, supply, temperature and the passives together. Each
+block's shortest bench was run once at the crossings that the specification's ranges allow, outside
+CI, from ``benches/crossings.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +117,48 @@ Every block works at every crossing. The preamp's feedback time constant leaves 
 slow_hot: slow silicon at 2.0 V with the passives high and 70 C gives 4.5 s settled, where the corner
 runs read 1.96 / 2.63 / 1.24 s. The case is listed in ``signoff/pending`` as ``crossing_preamp_tau``.
 
-Not run yet: the rectifier's ``rectifier_dc`` at the crossings, because its cell is still changing.
+The rectifier's ``rectifier_dc`` was run at the same five crossings once its cell had settled, at
+commit 52dd41a, as ``signoff sim benches/crossings.toml rectifier_dc --corner NAME``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (window)
+     - fast_hot_low_supply
+     - fast_passives_high
+     - slow_passives_low
+     - slow_hot
+     - fast_cold
+   * - systematic offset, mV (within 0.1)
+     - 0.056
+     - 0.057
+     - 0.044
+     - 0.054
+     - 0.045
+   * - dead zone, mV (at most 0.2)
+     - 0.028
+     - 0.047
+     - 0.033
+     - 0.032
+     - 0.048
+   * - sourcing half at full scale, nA (at least 50)
+     - 73.3
+     - 55.7
+     - 68.8
+     - 57.2
+     - 66.1
+   * - sinking half at full scale, nA (at least 50)
+     - 113.3
+     - 99.4
+     - 89.6
+     - 85.7
+     - 111.2
+   * - gain of the sourcing and the sinking half
+     - 0.9913, 0.9949
+     - 0.9904, 0.9956
+     - 0.9915, 0.9952
+     - 0.9909, 0.9949
+     - 0.9910, 0.9964
+
+The rectifier meets these rows at every crossing. Its loop margin, the 25 s block bench (whose 9.4
+mVp rows it misses at the corners already) and its THD were not run at the crossings.

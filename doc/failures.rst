@@ -282,3 +282,57 @@ crawled at microsecond steps: the 50 ms run at typical passed signoff's 30-minut
 the mean supply current over the window read -0.0005 nA, charge still leaving the capacitors. The
 deck now runs at the default reltol (nothing switches there) for 1 s and averages the last 0.1 s:
 0.023 / 0.003 / 0.60 nA at typical / slow_cold / fast_hot, in about 6 s a corner.
+
+Leaking power-down clamp on the midpoint sink's reference
+---------------------------------------------------------
+At fast_hot the coupling pseudo-resistor's replica put 0.963 nA into the midpoint of Rin while the
+midpoint sink took out only 0.938 nA. The short power-down clamp (1/0.5) on the sink's reference
+diode leaked 33 pA of the diode's 0.97 nA, so about 12 pA more reached x, the loop carried it at
+rest through one output half, and the zero-input level of out held that current rectified.
+
+Fix: a long clamp (0.42/4). The 9.4 mVp rows of the rectifier block bench at fast_hot moved from
+-2.90 / -3.52 % to -2.01 / -2.66 % at 10 / 15 Hz.
+
+Rectifier stall at each zero crossing
+-------------------------------------
+The rectified mean at 9.4 mVp is 1.8 to 3.4 % short of 2/pi of the filter amplitude on the block
+bench, worse at 15 Hz than at 10 Hz and worst at slow_cold (rows ``rectifier_mean_0p1_10hz`` and
+``_15hz``, limit 2 %). At slow_cold and 15 Hz the loss splits into three parts: the coupling node's
+amplitude 1.1 % under the filter output's, x's rectified mean 1.8 % under the coupling node's, and
+out less its zero-input level a further 0.5 % short (the static gains of the two halves, about
+0.991 and 0.996). The waveforms show x stalled at each zero crossing for 2.5 ms while the coupling
+node moves 1.2 mV away, with the steering node creeping across the class-B gap. Its source, twelve
+plain 2/8 units, has 1.7 nS of output conductance, so the 0.4 V gap stands for 0.7 nA of steering
+current, which the amplifier must swing through at the rate its 30 pF compensation allows.
+
+Tried, not kept (block benches at each corner, recorded in ``doc/attempts.rst``):
+
+- Compensation halved to 15 pF: the stall loss fell from 1.8 to 1.05 %, but the loop kept only 38
+  to 50 degrees at -2 mV; 10 pF cut nothing further.
+- A wide cascode on the steering source, gate on ibias, in its own well, with the same cascode on
+  the amplifier's tail (alone, the cascoded source delivered 12 % less and moved the offset by
+  -0.15 mV), output mirrors with half the gate area, 30 pF, and a cascode on the pedestal source.
+  The stall fell under 1 ms, the 9.4 mVp rows read -0.53 to +0.03 % and the offset and dead zone a
+  few microvolts. But with it Newton found no operating point of the whole channel for ``band`` at
+  slow_cold (the descent stopped at gmin 4e-13 with the preamp output 0.1 V off its settled
+  level), and stopped at gmin 5e-14 at fast_hot, where the band read 35.9 Hz; ``noise`` at typical
+  converged at 5.4e-16. Starting the descent at lower gmin reached 8.7e-16 at slow_cold but not
+  fast_hot, and a 3 s settling transient made it worse. Removing the pedestal cascode, or restoring
+  the mirrors, or removing the steering cascodes alone each still failed at slow_cold. It also
+  raised ``thd_2v0`` at slow_cold and 70 C from 0.89 to 0.98 %.
+- Cascodes on the sourcing output pair (0.16 % of gain match) leave their sources floating on
+  leakage with that half off.
+
+Open: the two 9.4 mVp rows stay in ``signoff/pending``.
+
+Crossover kick at large signal
+------------------------------
+With 105 mVp at the filter input, at fast_hot, 2.0 V and 0 C, the filter output reads 0.12 % THD
+alone and 0.65 % with the rectifier attached, mostly third harmonic (0.54 mV on 89.7 mVp, second
+0.14 mV, fifth 0.08 mV). Averaged by the tone's phase, the filter output steps by 0.85 mV up at
+the rising zero crossing and 0.66 mV down at the falling one, and recovers over a quarter cycle: x
+lags the coupling node at this slope, stalls at the crossing, then catches up fast, and the step
+reaches the high-impedance filter output through the input device and Cc. With the cascoded
+steering source of the entry above the steps took one sign at both crossings (even harmonics) and
+the worst point rose to 0.57 %. Open: ``rectifier_thd_added`` stays in ``signoff/pending``
+(``doc/attempts.rst``); ``thd_2v0``, which holds the whole channel, is met.

@@ -32,7 +32,7 @@ def main():
     bottom.set_ylabel("out (mV)")
     bottom.set_xlabel("time (s)")
     bottom.legend()
-    top.set_title("fangm whole channel, schematic with extracted ota_bd, typical (function bench)")
+    top.set_title("function bench, typical: schematic with extracted ota_bd")
     figure.tight_layout()
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.png)

@@ -36,57 +36,78 @@ currents stay well above junction leakage at 70 C.
 | fast | digital in | 0 or vdd | averager current division removed when high |
 
 The host lowers pd, holds rst and fast high for 20 ms, then lowers both together (release). A fixed
-pedestal of about 10 mV holds the zero-input level of out above vref, so the ADC can use a
+pedestal of about 30 mV (25.5 / 33.5 / 40.0 mV at slow_cold / typical / fast_hot, rectifier block
+bench) holds the zero-input level of out above vref even under mismatch, so the ADC can use a
 unipolar range; the pedestal cancels in every figure taken less the zero-input value.
 
 ## Results
 
-All figures come from the transistor schematics (no layout is extracted yet), from one
-`signoff run signoff/fangm.toml` on 2026-12-20, at typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V,
-0 C, resistors and capacitors high) and fast_hot (ff, 3.2 V, 70 C, low). Every resistor carries the
-temperature coefficient and noise that `build/sim` restores. Band and noise come from the front end
-with the rectifier replaced by its input load, because the whole channel has no DC operating point
-that ngspice finds at gmin 1e-17; every other figure comes from the whole channel or the named block.
-The preamp's run-mode loop in the stability bench is solved at gmin 1e-12, because its operating
-point at 1e-17 can fall onto a false state at slow_cold; 1 pS is small against Cf at its 50 to 90 Hz
-crossover, but the figure is not taken at the gmin the other benches use.
-No figure comes from the model, which is not built yet.
+All figures come from one `signoff run signoff/fangm.toml` at commit 52dd41a on 2026-12-21, on the
+transistor schematics with ota_bd simulated from its extracted layout in all four filter
+positions, at typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and capacitors high)
+and fast_hot (ff, 3.2 V, 70 C, low). Every resistor carries the temperature coefficient and noise
+that `build/sim` restores. Band and noise come from `.ac` and `.noise` on the whole channel at an
+operating point solved by Newton down to gmin 1.5e-16 / 2.1e-16 / 1e-17 (typical / slow_cold /
+fast_hot; the configured gmin is 1e-17); the stability bench solves its loops down to 1e-17 /
+2.8e-17 / 7.9e-17. The mismatch rows come from the model's equations fed by 30 fixed-seed samples
+of short block benches; no other figure comes from a model, and the behavioural model is not
+built yet. The supply current at slow_cold and fast_hot comes from `signoff sim signoff/fangm.toml
+supply --corner C` on the same netlists, as the row itself is set at typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Supply current, no input | at most 500 nA | 269 nA | | | met |
-| Power-down current | at most 20 nA | 0.014 nA | 0.0006 nA | 0.47 nA | met |
-| Gain at 8 Hz | 38.5 to 41.5 dB | 39.07 | 37.42 | 39.86 | missed at slow_cold |
-| THD at 0.95 mVp, 10 Hz, 2.0 V (0 C / 70 C) | at most 1 % | 2.96 / 3.44 | 3.47 / 3.43 | 2.47 / 4.37 | missed |
-| Input noise, 0.5 to 15 Hz (front end) | at most 5 uVrms | 2.00 | | | met |
-| Averaged output at 0.1 mVp | within 15 % | -23.4 % | -16.1 % | -21.9 % | missed |
-| Averaged output at 0.95 mVp | within 15 % | +10.2 % | +17.5 % | +42.4 % | missed |
-| Whole channel at 0.3 mVp (function) | within 15 % | -11.8 % | | | met |
-| Wake-up, filter output 50 ms after release | within 5 mV | 12.4 | 9.3 | 19.5 | missed |
-| Wake-up, averaged output drift over 25 s | within 3 mV | -3.81 | -2.62 | -2.76 | missed at typical |
-| Preamp phase margin (worse of run and precharge) | at least 45 deg | 75.3 | 72.1 | 73.8 | met |
-| Rectifier phase margin (worst over its current) | at least 45 deg | 45.2 | 0 | 37.0 | missed |
-| Averager phase margin (normal and fast) | at least 45 deg | 90.3 | 85.4 | 90.3 | met |
+| Supply current, no input | at most 500 nA | 325 nA | 239 nA | 413 nA | met (row at typical) |
+| Power-down current | at most 20 nA | 0.023 nA | 0.003 nA | 0.60 nA | met |
+| Gain at 8 Hz | 38.5 to 41.5 dB | 40.13 | 39.17 | 40.75 | met |
+| THD at 0.95 mVp, 10 Hz, 2.0 V (0 C / 70 C) | at most 1 % | 0.67 / 0.88 | 0.64 / 0.89 | 0.84 / 0.67 | met |
+| Input noise, 0.5 to 15 Hz | at most 5 uVrms | 2.23 | | | met |
+| Averaged output at 0.1 mVp | within 15 % | -3.4 % | -6.1 % | -3.0 % | met |
+| Averaged output at 0.95 mVp | within 15 % | -2.0 % | -4.1 % | -1.8 % | met |
+| Whole channel at 0.3 mVp (function) | within 15 % | -2.5 % | | | met |
+| Averaged output under mismatch, 0.1 mVp (model, 30 samples) | within 25 % | -14.9 to +2.1 % | | | met |
+| Averaged output under mismatch, 0.95 mVp (model, 30 samples) | within 15 % | -4.0 to +5.1 % | | | met |
+| Wake-up, filter output 50 ms after release | within 5 mV | 3.44 | 1.83 | 3.18 | met |
+| Wake-up, averaged output drift over 25 s | within 3 mV | -0.07 | +0.15 | -0.19 | met |
+| Preamp phase margin (worse of run and precharge) | at least 45 deg | 78.7 | 82.4 | 70.0 | met |
+| Rectifier phase margin (worst over its current) | at least 45 deg | 56.5 | 62.2 | 54.8 | met |
+| Averager phase margin (normal, fast and dump) | at least 45 deg | 90.1 | 90.1 | 90.1 | met |
 | Reference 5 ms after ramp or pd release | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| Band corners (stretch) | 0.35 to 0.7 and 11 to 20 Hz | 0.48, 15.0 | 0.33, 10.4 | 2.08, 23.2 | printed |
-| Averaged output at 0.95 mVp, 1.8 V (stretch) | within 15 % | +13.1 % | +16.9 % | | printed |
-| Model agreement, mismatch rows | 10 %, 25 % and 15 % | | | | not built |
+| Band corners (stretch) | 0.35 to 0.7 and 11 to 20 Hz | 0.51, 17.5 | 0.37, 13.2 | 0.68, 24.1 | upper missed at fast_hot |
+| Averaged output at 0.95 mVp, 1.8 V (stretch) | within 15 % | -2.4 % | -4.4 % | | met |
+| Model agreement | within 10 % | | | | not built |
 
-Rows of our own, from the design review (block benches with bias_ref, same run):
+Rows of the project's own, from the design review (block benches with bias_ref, same run):
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Preamp output DC less vcm at 70 C | within 10 mV | -2.31 | -1.86 | -2.60 | met |
-| Rectifier systematic offset | within 0.1 mV | -0.84 | -1.14 | -0.73 | missed |
-| Rectifier dead zone | at most 1 mV | 1.47 | 2.10 | 1.11 | missed |
-| Averager level shift from leakage at 70 C | within 0.5 mV | -0.019 | +0.013 | -0.056 | met |
-| Coupling time constant | 2 to 5 s | 3.67 | 4.22 | 2.76 | met |
+| Preamp gain at 8 Hz | 40.7 to 41.7 dB | 41.16 | 40.94 | 41.35 | met |
+| Preamp feedback time constant (settled / after release) | 1 to 3 s | 1.96 / 1.87 | 2.63 / 2.71 | 1.24 / 1.16 | met |
+| Preamp output DC less vcm at 70 C | within 10 mV | +2.55 | +7.01 | +0.35 | met |
+| Preamp output DC shift at 0.95 mVp, 70 C, 2.0 V | within 10 mV | +2.9 | +0.2 | +3.9 | met |
+| Rectifier systematic offset | within 0.1 mV | 0.048 | 0.045 | 0.054 | met |
+| Rectifier dead zone | at most 0.2 mV | 0.043 | 0.034 | 0.045 | met |
+| Rectifier full scale, sourcing / sinking | at least 50 nA | 61 / 98 | 54 / 67 | 72 / 133 | met |
+| Rectified mean at 9.4 mVp, 10 / 15 Hz | within 2 % | -1.76 / -2.50 | -2.40 / -3.38 | -2.01 / -2.66 | missed |
+| Rectified mean at 89 mVp, 10 / 15 Hz | within 2 % | -0.88 / -0.99 | -0.97 / -1.15 | -0.93 / -1.04 | met |
+| Filter THD added by the rectifier, 0 C / 70 C | at most 0.5 % | 0.41 / 0.14 | 0.41 / 0.19 | 0.52 / 0.13 | missed at fast_hot, 0 C |
+| Coupling node shift at 9.4 / 89 mVp | within 0.2 / 1 mV | +0.006 / +0.343 | -0.013 / +0.097 | +0.013 / +0.040 | met |
+| Coupling node less vref at rest, 25 s, 70 C | within 0.1 mV | -0.039 | -0.061 | -0.027 | met |
+| Coupling time constant | 2 to 5 s | 3.26 | 3.60 | 3.36 | met |
+| Averager mean error (89 and 113 mVp, 10 and 15 Hz, worst) | within 2 % | -0.30 | -0.09 | -0.48 | met |
+| Averager time constant, step up / down | 3 to 7 s | 4.3 / 4.5 | 6.5 / 6.7 | 3.1 / 3.1 | met |
+| Ripple of out at 0.95 mVp, whole channel | at most 1 mVpp | 0.14 | 0.10 | 0.22 | met |
+| Averager level shift from leakage at 70 C | within 0.5 mV | -0.065 | -0.077 | -0.054 | met |
+| Zero-input out above vref under mismatch (30 samples) | at least 0 | 14.9 to 70.7 mV | | | met |
 
-Every missed row stands in `signoff/pending` with its reason, and `doc/failures.rst` keeps the causes
-found so far. `doc/function_typical.png`, drawn by `scripts/plot_function.py` through `make run`, shows the
-function bench: filter output and out at 0.3 mVp
-and at zero input. out still carries ripple at 20 Hz (8 mVpp at 0.3 mVp), so the averaged levels
-above are means over the last tone cycle before 25 s.
+Every missed row stands in `signoff/pending` with its figure and reason; `doc/attempts.rst` keeps
+the attempts on them and `doc/failures.rst` the causes found. The corner crossings, run outside CI,
+are in `doc/crossings.rst`, the channel bench at ten times lower gmin and abstol in
+`doc/gmin_record.rst`, and the CPU time of each bench in `doc/cpu.rst`.
+
+`doc/function_typical.png`, drawn by `scripts/plot_function.py` through `make run` (here from the
+run above), shows the function bench at typical: the filter output at 0.3 mVp, and out at 0.3 mVp
+and at zero input, which settle 17.8 mV apart at 25 s. `doc/ota_bd_layout.png` shows the drawn
+ota_bd.
 
 ## Using it
 
@@ -103,6 +124,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make layout` | draws `build/gds/ota_bd.gds` |
 | `make plots` | redraws `doc/ota_bd_layout.png` from the GDS |
 | `make block BENCH=NAME CORNER=C` | one design deck of `benches/blocks.toml` |
+| `make gmin-record` | the channel bench at typical with gmin and abstol ten times lower (`doc/gmin_record.rst`) |
 
 `.ci/run` installs the Python packages and calls `make test`. The other design configurations
 (`benches/preamp.toml`, `benches/rectifier.toml`, `benches/crossings.toml`) run with
@@ -119,7 +141,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | model/ | the rectifier and averager equations that the mismatch bench applies |
 | scripts/ | the simulation copy of each cell (`sim_netlist.py`) and the plots |
 | signoff/ | the configurations, the locked limits copied unchanged, and `pending` |
-| doc/ | design review, failure notes, crossing runs, CPU record, plots |
+| doc/ | design review, failure notes, attempts on missed rows, crossing runs, gmin record, CPU record, plots |
 | tests/ | pytest for the measurements, the model and the netlist copy, with cases in tests/cases |
 
 Simulation uses `build/sim/CELL.spice`, written by `scripts/sim_netlist.py` from `cells/`. ngspice
