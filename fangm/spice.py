@@ -1,5 +1,6 @@
 """ngspice runs of command benches: decks on the sample's header and netlist, and operating points
 solved by Newton from a settled transient."""
+import os
 import pathlib
 import re
 import subprocess
@@ -28,6 +29,17 @@ def simulate(name, deck, folder, header, netlist):
     if result.returncode != 0 or re.search(r"(?mi)^\s*error", text):
         raise BenchError(f"{name}: ngspice failed, see {log}")
     return text
+
+
+def nodes_file(path):
+    """path as wrnodev must be given it: ngspice lowercases the file name of wrnodev (not of wrdata),
+    so the file is named relative to the project root, where ngspice runs, and that part must have
+    no capitals."""
+    relative = os.path.relpath(path, ROOT)
+    if relative != relative.lower():
+        raise BenchError(f"{path}: ngspice lowercases the name given to wrnodev, so the run folder "
+                         "must have no capitals below the project root")
+    return relative
 
 
 def figures(log):
@@ -68,7 +80,7 @@ def solve(name, circuit, settle, analysis, folder, header, netlist, settle_circu
     """
     folder = pathlib.Path(folder)
     simulate(f"{name}_settle", f"* {name}: settling transient\n{settle_circuit or circuit}\n.control\n"
-             f"set num_threads=1\n{settle}\nwrnodev {folder}/{name}_settled.ic\n.endc\n.end\n",
+             f"set num_threads=1\n{settle}\nwrnodev {nodes_file(folder / f'{name}_settled.ic')}\n.endc\n.end\n",
              folder, header, netlist)
     settled = node_voltages(folder / f"{name}_settled.ic")
     seed = folder / f"{name}_seed.nodeset"
@@ -80,7 +92,7 @@ def solve(name, circuit, settle, analysis, folder, header, netlist, settle_circu
     for _ in range(SOLVES_MOST):
         step = f"{gmin:.4g}"
         deck = (f"* {name}: operating point at gmin {step}\n{circuit}\n.option gmin={step}\n.include {seed}\n"
-                f".control\nset num_threads=1\nop\nwrnodev {folder}/{name}_{step}.ic\n"
+                f".control\nset num_threads=1\nop\nwrnodev {nodes_file(folder / f'{name}_{step}.ic')}\n"
                 f"{analysis.replace('@GMIN@', step)}\n.endc\n.end\n")
         try:
             log = simulate(f"{name}_{step}", deck, folder, header, netlist)

@@ -26,3 +26,14 @@ def test_nodesets_round_trip(tmp_path):
 def test_figures_of_a_log():
     log = "Circuit: x\nvn_uvrms = 2.2443\nlevel -2m: dc loop gain 300\nrectifier_pm_deg = -5.5e+01\n"
     assert spice.figures(log) == {"vn_uvrms": 2.2443, "rectifier_pm_deg": -55.0}
+
+
+def test_nodes_file_is_relative_to_the_root():
+    folder = spice.ROOT / "build" / "signoff" / "fangm" / "spec" / "noise" / "typical"
+    assert spice.nodes_file(folder / "noise_settled.ic") == "build/signoff/fangm/spec/noise/typical/noise_settled.ic"
+
+
+def test_nodes_file_with_capitals_fails():
+    # ngspice would write the wrnodev file under the lowercased name, where nothing reads it
+    with pytest.raises(spice.BenchError):
+        spice.nodes_file(spice.ROOT / "build" / "Runs" / "noise_settled.ic")
