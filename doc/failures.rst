@@ -336,3 +336,14 @@ reaches the high-impedance filter output through the input device and Cc. With t
 steering source of the entry above the steps took one sign at both crossings (even harmonics) and
 the worst point rose to 0.57 %. Open: ``rectifier_thd_added`` stays in ``signoff/pending``
 (``doc/attempts.rst``); ``thd_2v0``, which holds the whole channel, is met.
+
+Command benches in a folder with capitals
+-----------------------------------------
+In a clone under /tmp/ci.QX5P the ``noise``, ``band`` and ``stability`` benches failed at every
+corner: the settled state they solve from was not found. ngspice lowercases the file name given to
+``wrnodev`` (though not the one given to ``wrdata``), so it wrote the node voltages under
+/tmp/ci.qx5p, where nothing read them.
+
+Fix: ``fangm/spice.py`` names each wrnodev file relative to the project root, where ngspice runs,
+and fails with that reason if the part below the root has capitals. The three benches then gave the
+same figures in a clone under /tmp/CaseX as on main.
