@@ -2,13 +2,21 @@
 vsup vdd 0 {vdd}
 vsupply vdd block_vdd 0
 .include benches/bias.spice
-evref vref 0 vcm 0 1
 
-* INPUT
-* 20 mV above vref, then a 5 mV step at the release of fast so that the normal-mode settling
-* gives tau and the final offset from three equally spaced samples.
-vin in vcm_copy pwl(0 0.02 100m 0.02 100.1m 0.025)
-cin in 0 2p
+* RECTIFIER AT REST
+* The averager is driven as in the channel: vref comes from the rectifier's buffer and in is the
+* rectifier's output, Rout with the pedestal about 30 mV above vref. The rectifier's input sits at
+* vcm on a 2 pF node.
+ercin rect_in 0 vcm 0 1
+crin rect_in 0 2p
+xrect vdd 0 rect_in in vref vcm ib_rect pd pdb rst rstb rectifier
+cw_in in 0 20f
+
+* SIGNAL CURRENT
+* The rectifier's output mirrors are current sources, so a 1 nA step enters in at the release of
+* fast (4 to 6 mV across Rout); the normal-mode settling gives tau and the final offset from three
+* equally spaced samples.
+iin 0 in pwl(0 0 100m 0 100.1m 1n)
 
 vpd pd_src 0 0
 rpd pd_src pd 10k

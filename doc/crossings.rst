@@ -41,7 +41,10 @@ CI, from ``benches/crossings.toml``:
 
 Each line was run as ``signoff sim benches/crossings.toml startup ota_bd_dc filter_ac preamp_tau
 averager_offset --corner NAME`` on the schematic, with ota_bd from its extracted layout, on
-2026-12-21. The figures and the windows they are held to:
+2026-12-21. The two averager rows were run again after ``averager_offset`` took its vref and its
+input from the rectifier at rest instead of an ideal copy of vcm and an ideal source (the
+earlier figures were 3.39 / 5.23 / 3.96 / 5.76 / 3.51 s and -0.055 / -0.063 / -0.038 / -0.070 /
+-0.038 mV). The figures and the windows they are held to:
 
 .. list-table::
    :header-rows: 1
@@ -100,18 +103,18 @@ averager_offset --corner NAME`` on the schematic, with ota_bd from its extracted
      - 1.41
      - **3.32**
      - 1.30
-   * - averager time constant, s (3 to 7)
-     - 3.39
-     - 5.23
-     - 3.96
-     - 5.76
-     - 3.51
-   * - averager level shift from leakage, mV (within 0.5)
-     - -0.055
-     - -0.063
-     - -0.038
-     - -0.070
-     - -0.038
+   * - averager time constant, s (3 to 7), block driven by the rectifier at rest
+     - 3.32
+     - 5.10
+     - 3.82
+     - 5.70
+     - 3.28
+   * - averager level shift from leakage, mV (within 0.5), the same
+     - -0.090
+     - -0.144
+     - -0.123
+     - -0.109
+     - -0.178
 
 Every block works at every crossing. The preamp's feedback time constant leaves its window at
 slow_hot: slow silicon at 2.0 V with the passives high and 70 C gives 4.5 s settled, where the corner

@@ -30,7 +30,7 @@ come from the model fed by block benches.
      - major
      - Cavg 150 pF with 30 pS; divided branches in PMOS; precharge switch as a T whose junction sees out
      - ``averager_offset`` block bench at fast_hot in both modes; ``wakeup_average`` at fast_hot
-     - Closed: the normal-mode level moves -0.065 / -0.077 / -0.054 mV against fast mode at 70 C at typical / slow_cold / fast_hot (row ``averager_leakage_70c``), and ``wakeup_average`` reads -0.07 / +0.15 / -0.19 mV
+     - Closed: the normal-mode level moves -0.138 / -0.109 / -0.133 mV against fast mode at 70 C at typical / slow_cold / fast_hot, with the block driven by the rectifier at rest (row ``averager_leakage_70c``, ``signoff sim`` of ``averager_offset`` after its change), and ``wakeup_average`` reads -0.07 / +0.15 / -0.19 mV
    * - 3
      - Preamp unstable in unity feedback during precharge
      - blocker
@@ -42,7 +42,7 @@ come from the model fed by block benches.
      - major
      - Systematic offset of 0.1 mV or less; about 3000 um2 per input device
      - ``rectifier_dc`` block bench at each corner; ``average_0p1_mismatch`` (model)
-     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over 30 mismatch samples the model gives -14.9 to 2.1 % at 0.1 mVp and -4.0 to 5.1 % at 0.95 mVp
+     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over 30 mismatch samples the model gives -14.8 to 2.1 % at 0.1 mVp and -4.2 to 5.1 % at 0.95 mVp (``signoff sim`` of ``mismatch`` after the ``averager_offset`` change)
    * - 5
      - Preamp DC error at 70 C breaks THD
      - major
@@ -90,7 +90,7 @@ come from the model fed by block benches.
      - major
      - A fixed pedestal current into Rout holds zero-input out about 10 mV above vref
      - ``rectifier_dc`` prints the pedestal; ``channel`` prints the zero-input level at each corner
-     - Closed: over 30 mismatch samples zero-input out sits 14.9 to 70.7 mV above vref (row ``mismatch_zero_level``), with a 30 mV pedestal
+     - Closed: over 30 mismatch samples zero-input out sits 3.2 to 54.2 mV above vref (row ``mismatch_zero_level``, model, same ``mismatch`` run), with a 30 mV pedestal
    * - 13
      - Precharging Cavg by following in fast mode can't finish in 20 ms
      - blocker
@@ -120,7 +120,7 @@ come from the model fed by block benches.
      - major
      - Own rows of 3 to 7 s; division 1:430; settling carried per corner in the error budget
      - ``averager_mean`` step time constants at every corner; crossing runs
-     - Closed: 3.1 to 6.5 s up and 3.1 to 6.7 s down at the corners, 3.4 to 5.8 s at the crossings (``doc/crossings.rst``)
+     - Closed: 3.1 to 6.5 s up and 3.1 to 6.7 s down at the corners, 3.3 to 5.7 s at the crossings (``doc/crossings.rst``)
    * - 18
      - The coupling node is pumped off its level by the signal
      - major

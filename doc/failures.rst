@@ -347,3 +347,17 @@ corner: the settled state they solve from was not found. ngspice lowercases the 
 Fix: ``fangm/spice.py`` names each wrnodev file relative to the project root, where ngspice runs,
 and fails with that reason if the part below the root has capitals. The three benches then gave the
 same figures in a clone under /tmp/CaseX as on main.
+
+Averager offset bench on ideal sources
+--------------------------------------
+``averager_offset``, which gives the averager's leakage row and its offset and time constant to
+the mismatch model, drove the averager's vref from an ideal copy of vcm and its input from an ideal
+voltage source, where the channel has the rectifier's vref buffer and Rout with the pedestal.
+
+Fix: the bench now places the rectifier at rest before the averager, as ``averager_mean`` does,
+and steps the input by a 1 nA current. The leakage shift went from -0.065 / -0.077 / -0.054 to
+-0.138 / -0.109 / -0.133 mV at typical / slow_cold / fast_hot (limit 0.5 mV), and over 30 mismatch
+samples the zero-input level from 14.9 to 70.7 mV to 3.2 to 54.2 mV above vref (at least 0); the
+samples draw their device values in a new order, so sample by sample they do not compare.
+``filter_ac``, ``filter_thd`` and ``preamp_wakeup``, design decks outside CI, still take an ideal
+vref.

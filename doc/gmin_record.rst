@@ -15,7 +15,8 @@ rectifier before the steering cascode of ``doc/failures.rst``):
   abstol 1e-16; the ``channel`` bench at typical is the one compared.
 - ``signoff sim build/scratch/tight.toml channel --corner typical``, where ``tight.toml`` is
   ``signoff/fangm.toml`` with ``options = "gmin=1e-18 abstol=1e-17"`` in its ``[spice]`` table and
-  nothing else changed. It took 932 s of wall time for the four 25 s transients (typical at 2.8 V,
+  nothing else changed; ``make gmin-record`` writes that copy and repeats the run. It took 932 s of
+  wall time for the four 25 s transients (typical at 2.8 V,
   then 1.8 V for ``low_supply``).
 
 Figures

@@ -37,7 +37,7 @@ currents stay well above junction leakage at 70 C.
 
 The host lowers pd, holds rst and fast high for 20 ms, then lowers both together (release). A fixed
 pedestal of about 30 mV (25.5 / 33.5 / 40.0 mV at slow_cold / typical / fast_hot, rectifier block
-bench) holds the zero-input level of out above vref even under mismatch, so the ADC can use a
+bench in the run of the Results section, schematic) holds the zero-input level of out above vref even under mismatch, so the ADC can use a
 unipolar range; the pedestal cancels in every figure taken less the zero-input value.
 
 ## Results
@@ -52,7 +52,11 @@ fast_hot; the configured gmin is 1e-17); the stability bench solves its loops do
 2.8e-17 / 7.9e-17. The mismatch rows come from the model's equations fed by 30 fixed-seed samples
 of short block benches; no other figure comes from a model, and the behavioural model is not
 built yet. The supply current at slow_cold and fast_hot comes from `signoff sim signoff/fangm.toml
-supply --corner C` on the same netlists, as the row itself is set at typical.
+supply --corner C` on the same netlists, as the row itself is set at typical. The averager's
+``averager_offset`` bench was changed after that run to take its vref and input from the rectifier
+at rest instead of ideal sources; its leakage row and the three mismatch rows below come from
+`signoff sim signoff/fangm.toml averager_offset` at each corner and `... mismatch --corner typical`
+after that change, on the schematic.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -64,8 +68,8 @@ supply --corner C` on the same netlists, as the row itself is set at typical.
 | Averaged output at 0.1 mVp | within 15 % | -3.4 % | -6.1 % | -3.0 % | met |
 | Averaged output at 0.95 mVp | within 15 % | -2.0 % | -4.1 % | -1.8 % | met |
 | Whole channel at 0.3 mVp (function) | within 15 % | -2.5 % | | | met |
-| Averaged output under mismatch, 0.1 mVp (model, 30 samples) | within 25 % | -14.9 to +2.1 % | | | met |
-| Averaged output under mismatch, 0.95 mVp (model, 30 samples) | within 15 % | -4.0 to +5.1 % | | | met |
+| Averaged output under mismatch, 0.1 mVp (model, 30 samples) | within 25 % | -14.8 to +2.1 % | | | met |
+| Averaged output under mismatch, 0.95 mVp (model, 30 samples) | within 15 % | -4.2 to +5.1 % | | | met |
 | Wake-up, filter output 50 ms after release | within 5 mV | 3.44 | 1.83 | 3.18 | met |
 | Wake-up, averaged output drift over 25 s | within 3 mV | -0.07 | +0.15 | -0.19 | met |
 | Preamp phase margin (worse of run and precharge) | at least 45 deg | 78.7 | 82.4 | 70.0 | met |
@@ -96,8 +100,8 @@ Rows of the project's own, from the design review (block benches with bias_ref, 
 | Averager mean error (89 and 113 mVp, 10 and 15 Hz, worst) | within 2 % | -0.30 | -0.09 | -0.48 | met |
 | Averager time constant, step up / down | 3 to 7 s | 4.3 / 4.5 | 6.5 / 6.7 | 3.1 / 3.1 | met |
 | Ripple of out at 0.95 mVp, whole channel | at most 1 mVpp | 0.14 | 0.10 | 0.22 | met |
-| Averager level shift from leakage at 70 C | within 0.5 mV | -0.065 | -0.077 | -0.054 | met |
-| Zero-input out above vref under mismatch (30 samples) | at least 0 | 14.9 to 70.7 mV | | | met |
+| Averager level shift from leakage at 70 C | within 0.5 mV | -0.138 | -0.109 | -0.133 | met |
+| Zero-input out above vref under mismatch (model, 30 samples) | at least 0 | 3.2 to 54.2 mV | | | met |
 
 Every missed row stands in `signoff/pending` with its figure and reason; `doc/attempts.rst` keeps
 the attempts on them and `doc/failures.rst` the causes found. The corner crossings, run outside CI,
