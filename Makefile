@@ -4,7 +4,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record
+.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record model-records
 
 all: netlists
 
@@ -39,7 +39,10 @@ plots: build/gds/ota_bd.gds
 
 # whole channel at typical, with its plot
 run: deps netlists
+	@echo "make run: two 25 s transients of the whole channel at typical (0.3 mVp at 10 Hz and zero input),"
+	@echo "  about 8 CPU minutes, in build/signoff/fangm.sim.function/spec/function/typical"
 	signoff sim signoff/fangm.toml function --corner typical
+	@echo "make run: plot of the run in doc/function_typical.png"
 	$(PYTHON) scripts/plot_function.py build/signoff/fangm.sim.function/spec/function/typical doc/function_typical.png
 
 pytest: deps
@@ -58,6 +61,13 @@ clean:
 CORNER ?= typical
 block: netlists
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
+
+# model records over amplitude, frequency and an amplitude step, from the model bench's folder of a
+# run (doc/model_records.rst, doc/model_transfer.png)
+RUN ?= build/signoff/fangm/spec
+LABEL ?= the sign-off run in $(RUN)
+model-records: deps
+	$(PYTHON) scripts/model_records.py $(RUN)/model --label "$(LABEL)"
 
 # the channel bench at typical with gmin and abstol ten times lower than configured (doc/gmin_record.rst)
 gmin-record: netlists

@@ -124,5 +124,6 @@ echo "rectifier_vref_mv = $&vref_mv"
 echo "rectifier_idd_na = $&idd_na"
 echo "rectifier_source_na = $&source_na"
 echo "rectifier_sink_na = $&sink_na"
+echo "rectifier_rin_ohm = $&rin"
 .endc
 .end

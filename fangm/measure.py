@@ -64,6 +64,23 @@ def tone_amplitude(time, value, frequency, cycles, end=None):
     return math.hypot(sine, cosine)
 
 
+def tone_phasors(time, value, frequencies, start, stop, points=8000):
+    """Complex amplitudes P of the tones in a multitone, value = sum of Re(P exp(j 2 pi f t)), by a
+    least-squares fit over [start, stop) together with an offset and a linear drift."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.size == 0 or np.any(frequencies <= 0) or len(set(frequencies)) != frequencies.size:
+        raise MeasureError("tone frequencies must be positive and distinct")
+    if np.min(frequencies) * (stop - start) < 1:
+        raise MeasureError(f"the window of {stop - start:g} s holds less than one cycle of the lowest tone")
+    grid, samples = resample(time, value, start, stop, points)
+    phase = 2 * math.pi * np.outer(grid, frequencies)
+    drift = grid - grid.mean()
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), drift])
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    count = frequencies.size
+    return solution[:count] - 1j * solution[count:2 * count]
+
+
 def thd_percent(time, value, frequency, cycles, harmonics=9, end=None):
     """Total harmonic distortion over whole cycles, harmonics 2 to harmonics + 1.
 

@@ -1,1 +1,1 @@
-"""Behavioural model of the fangm channel: the rectifier and averager equations."""
+"""Behavioural model of the fangm channel."""

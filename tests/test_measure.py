@@ -235,3 +235,22 @@ def test_gain_post_reads_each_block(tmp_path, capsys):
     assert float(printed["gain_8hz_db"]) == pytest.approx(40.0, abs=0.01)
     assert float(printed["preamp_8hz_db"]) == pytest.approx(41.0, abs=0.01)
     assert float(printed["filter_8hz_db"]) == pytest.approx(-1.0, abs=0.01)
+
+
+# MULTITONE PHASORS
+def test_tone_phasors_of_a_known_multitone():
+    time = np.linspace(0.0, 3.0, 30001)
+    value = (0.2 + 0.01 * time + 1e-3 * np.cos(2 * np.pi * 2.0 * time - 0.5)
+             + 3e-3 * np.cos(2 * np.pi * 10.0 * time + 1.0))
+    phasors = measure.tone_phasors(time, value, [2.0, 10.0], 1.0, 3.0)
+    assert abs(phasors[0]) == pytest.approx(1e-3, rel=1e-4)
+    assert np.angle(phasors[0]) == pytest.approx(-0.5, abs=1e-4)
+    assert abs(phasors[1]) == pytest.approx(3e-3, rel=1e-4)
+    assert np.angle(phasors[1]) == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequencies, start", [([0.2], 1.0), ([2.0, 2.0], 1.0), ([-1.0], 1.0), ([2.0], -1.0)])
+def test_tone_phasors_refuse_a_bad_window_or_tones(frequencies, start):
+    time = np.linspace(0.0, 3.0, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(time, np.sin(time), frequencies, start, 3.0)
