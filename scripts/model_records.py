@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from fangm import measure  # noqa: E402
 from model import channel  # noqa: E402
 from model.rectifier import ModelError  # noqa: E402
 
@@ -97,6 +98,15 @@ def records(folder, label):
             row.append(f"{20 * math.log10(ratio):+.2f}")
         rows.append(row)
     text.append(table(["Hz"] + CORNERS, rows))
+
+    grid = np.logspace(-2, 3, 1001)
+    rows = []
+    for corner in CORNERS:
+        low, high = measure.band_edges(grid, np.abs(channel.filter_gain(models[corner][0], grid)))
+        rows.append([corner, f"{low:.2f}", f"{high:.1f}"])
+    text += ["The -3 dB edges of the model's gain from piezo to filter output, with the bandpass as the multitone "
+             "found it in operation (the band rows take .ac at rest):", "",
+             table(["corner", "lower Hz", "upper Hz"], rows)]
 
     # SETTLING
     text += ["Settling after a step in amplitude", "----------------------------------", "",

@@ -1,0 +1,179 @@
+fangm activity-sensor channel
+=============================
+
+fangm is a hard macro for the activity sensor of a rate-adaptive pacemaker on SKY130. It takes one
+terminal of a piezoelectric accelerometer (1.5 pC/g into 550 pF, 2.7 mV/g), keeps the 0.5 to 15 Hz
+motion band, rectifies it and averages it over 5 s. The output is a quasi-DC level above vref,
+equal to 2/pi of the filter amplitude, that a slow 10-bit ADC reads. The channel is linear from
+0.1 to 0.95 mVp at the piezo (0.035 to 0.35 g) and draws about 325 nA from a 2.8 V cell.
+
+Features:
+
+- capacitive-feedback preamp, 41 dB, with a pseudo-resistor feedback corner near 0.08 Hz
+- Gm-C bandpass of four bulk-degenerated transconductors (ota_bd, drawn and extracted)
+- current-mode full-wave rectifier with a dead zone of tens of microvolts
+- Gm-C averager with a 5 s time constant, a fast mode for wake-up, and an output buffer for a 10 pF ADC input
+- beta-multiplier reference with start-up, and a power-down pin
+- g5v0d10v5 devices, res_xhigh_po resistors and MIM capacitors only, 2.0 to 3.2 V, 0 to 70 C
+
+Block diagram
+-------------
+
+::
+
+   piezo      +--------+   +-----------+  Cc  +-----------+   +----------+   +------+
+   1.5 pC/g --| preamp |---| bandpass  |--||--| rectifier |---| averager |---| obuf |--> out
+   550 pF     | 41 dB  |   | 0.5-15 Hz |  PR  | |v| R/R   |   | tau 5 s  |   +------+
+              +--------+   +-----------+      +-----------+   +----------+
+                   ^             ^                  ^ vref ------------------------> vref
+              +----------------------------------------------+
+    pd ------>| bias_ref: beta multiplier, start-up, vcm      |   pins: pd rst fast buffers
+              +----------------------------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 2.0 to 3.2 V
+     - cell supply, 2.8 V typical
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - inp
+     - analog input
+     - about 0 V DC
+     - one piezo terminal; the other goes to vss
+   * - out
+     - analog output
+     - vref + pedestal + 0 to 80 mV
+     - averaged output, drives the ADC input (10 pF)
+   * - vref
+     - analog output
+     - about 0.6 V
+     - zero level of out, for a pseudo-differential ADC
+   * - pd
+     - digital input
+     - 0 or vdd
+     - power-down when high
+   * - rst
+     - digital input
+     - 0 or vdd
+     - precharge of preamp, filter, coupling node and averager when high
+   * - fast
+     - digital input
+     - 0 or vdd
+     - averager in fast mode when high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 2.0
+     - 2.8
+     - 3.2
+     - V
+   * - Temperature
+     - 0
+     - 27
+     -  70
+     - C
+   * - Sensor (Thevenin)
+     -
+     - 2.7 mV/g behind 550 pF
+     -
+     -
+   * - Load on out
+     -
+     - 10
+     -
+     - pF
+
+The three sign-off corners are typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and
+capacitors high) and fast_hot (ff, 3.2 V, 70 C, resistors and capacitors low).
+
+Electrical characteristics
+--------------------------
+
+RUN_PARAGRAPH
+
+.. include:: characteristics.rst
+
+Min and Max are taken over the three corners (and over 30 mismatch samples at typical where the
+conditions say so). Typ is the typical corner; THD gives its value at 0 C and at 70 C. Errors of
+the averaged output are its level 25 s after release, less the zero-input level, against 2/pi of
+the measured filter amplitude.
+
+Modes and wake-up
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd
+     - rst
+     - fast
+     - Mode
+   * - 1
+     - x
+     - x
+     - powered down, under 1 nA
+   * - 0
+     - 1
+     - 1
+     - precharge: preamp, filter, coupling node and averager held at their zero-input levels
+   * - 0
+     - 0
+     - 1
+     - fast averaging (current division removed)
+   * - 0
+     - 0
+     - 0
+     - normal operation, averaging over 5 s
+
+The host wakes the channel as follows:
+
+1. Lower pd with rst and fast high. The reference starts within 5 ms.
+2. Hold rst and fast high for 20 ms, so every stage settles at its zero-input level.
+3. Lower rst and fast together (release). The filter output steps by less than 5 mV, and out
+   drifts by less than 3 mV over the next 25 s with no input.
+4. Read out less vref after the averager has settled (25 s or more after release, or after a step
+   in activity). A fixed pedestal of about 30 mV keeps out above vref at zero input under
+   mismatch, so the ADC can use a unipolar range, and the host subtracts its zero-input reading.
+
+Typical performance curves
+--------------------------
+
+CURVES
+
+Layout
+------
+
+ota_bd, the bulk-degenerated transconductor of the bandpass, is drawn with klayout.db and used in
+all four filter positions from its extraction. Its differential pair and mirrors are in common
+centroid. ``signoff run signoff/ota_bd.toml`` checks it for DRC (KLayout and Magic), LVS (Magic and
+netgen) and its transconductance on the extraction. The other blocks are simulated as schematics
+with estimated junction areas and wire loads, and have no layout yet.
+
+.. image:: ota_bd_layout.png
+
+Limitations
+-----------
+
+LIMITATIONS
