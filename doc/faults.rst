@@ -33,8 +33,8 @@ faults, and no bound was set from a fault.
      - no corner; 12 PMOS in the layout against 13 in the schematic (parallel ones as one), with
        s1 and s2 unmatched
 
-The rout fault moves a figure of the behavioural model, because ``benches/mismatch.py`` reads both
-half-wave gains from the same bench. Both gains rise by 7.9 % at every corner, and so does the
+The rout fault moves a figure of the behavioural model, because the model bench
+(``benches/model.py``) and the mismatch bench read both half-wave gains from the same deck. Both gains rise by 7.9 % at every corner, and so does the
 pedestal at out (33.7 to 36.3 mV at typical), while the coupling node and x do not move. We read
 these from the rectifier_dc decks of the run below, rerun by hand with their nodes written out,
 which give the run's gains within 1e-4. The
