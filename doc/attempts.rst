@@ -92,9 +92,17 @@ The preamp's feedback time constant with Cf reads 4.49 s settled and 3.32 s righ
 the slow_hot crossing (ss, 2.0 V, 70 C, passives high), against the 1 to 3 s that the preamp's own
 row holds at the three corners (``doc/crossings.rst``). No attempt has been made on it yet.
 
-band_high at fast_hot (stretch, missed, not attempted)
-------------------------------------------------------
-The upper band edge of the whole channel reads 22.2 Hz at fast_hot against the stretch window of
-11 to 20 Hz (17.9 Hz typical, 13.1 Hz slow_cold). The filter's own edge at the fast crossings is
-17.7 to 19.4 Hz (``doc/crossings.rst``), so the excess comes from the preamp or the rectifier's
-load at fast_hot; it has not been traced.
+band_high at fast_hot (stretch, missed, traced)
+-----------------------------------------------
+The upper band edge of the whole channel reads 24.1 Hz at fast_hot against the stretch window of
+11 to 20 Hz (17.5 Hz typical, 13.2 Hz slow_cold), from ``.ac`` on the channel's operating point at
+rest (band bench, sign-off run at 52dd41a). The model bench traced it. The rectifier's input loads
+C1 of the bandpass differently at rest and while it rectifies, so the filter's response at rest is
+not the one that the channel runs with. At typical the filter's gain at 8 Hz reads -0.27 dB at
+rest and -1.03 dB in the gain bench's transient. The bandpass fitted to the model bench's multitone
+transient puts the upper edge at 15.8 / 11.8 / 20.2 Hz and the lower edge at 0.50 / 0.36 / 0.66 Hz
+at typical / slow_cold / fast_hot (model on the schematic with extracted ota_bd, ``signoff sim
+signoff/fangm.toml model --corner C`` at 4845f85). In operation the upper edge is therefore 0.2 Hz
+over the stretch window at fast_hot, not 4 Hz. No attempt was made on the filter, because the
+binding rows that depend on the band (gain_8hz, the averaged-output rows) are met with margin at
+every corner.

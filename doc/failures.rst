@@ -361,3 +361,19 @@ samples the zero-input level from 14.9 to 70.7 mV to 3.2 to 54.2 mV above vref (
 samples draw their device values in a new order, so sample by sample they do not compare.
 ``filter_ac``, ``filter_thd`` and ``preamp_wakeup``, design decks outside CI, still take an ideal
 vref.
+
+Filter response at rest is not the response in operation
+--------------------------------------------------------
+The first fit of the model's bandpass to ``.ac`` on the channel's operating point at rest missed the
+simulation by 0.72 dB rms, and its gain at 10 Hz put the filter amplitude 12.7 % above what the
+channel bench measured at 0.1 mVp (typical). The gain bench's transient reads the filter at
+-1.03 dB at 8 Hz, where ``.ac`` at rest reads -0.27 dB. The rectifier's input hangs on C1 of the
+bandpass (1.8 pF) through the 20 pF coupling capacitor, and its loading depends on whether the
+rectifier rests in its dead zone or conducts. At rest, cn over bp falls from 0.996 to 0.91 between
+10 and 40 Hz, while in a transient with signal it stays at 0.996.
+
+Fix: the model bench fits the bandpass and the coupling to a multitone transient of the whole channel
+(11 tones from 0.5 to 40 Hz), which drives the rectifier as a tone does. The fit then misses by
+0.02 to 0.03 dB rms, and the model's filter amplitude at 10 Hz lies within 0.5 % (typical) to 3.3 %
+(fast_hot, 0.95 mVp) of the channel bench's. The band rows still take ``.ac`` at rest, and
+``doc/attempts.rst`` gives the edges in operation beside them.
