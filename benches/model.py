@@ -77,7 +77,8 @@ def multitone_deck(c_sensor, path):
 
 
 # WHOLE CHANNEL
-# A 25 s run as in the channel bench, at zero input or one level; the four run side by side.
+# A 25 s run as in the channel bench, at zero input or one level. The four run two at a time beside
+# the fitting runs, so a corner costs three processes and about as long as the channel bench.
 CHANNEL_DECK = """* whole channel at {amp} Vp, 10 Hz
 .include benches/host.spice
 .param amp = {amp}
@@ -95,7 +96,7 @@ wrdata {path} bp out rst cn vref
 .endc
 .end
 """
-PARALLEL_RUNS = 4
+PARALLEL_RUNS = 2
 
 
 def need(figures, name, bench):
