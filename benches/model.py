@@ -169,7 +169,7 @@ def block_benches(folder, header, netlist):
 
 
 def start_channel(folder, header, netlist, pool):
-    """The four 25 s runs, started side by side."""
+    """The four 25 s runs, handed to the pool."""
     runs = [("zero", 0.0)] + [(level, 1e-3 * millivolts) for level, millivolts in LEVELS_MVP.items()]
     return [pool.submit(spice.simulate, f"channel_{name}",
                         CHANNEL_DECK.format(amp=f"{amp:g}", path=folder / f"{name}.dat"), folder, header, netlist)
