@@ -4,7 +4,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record
+.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record thd-record
 
 all: netlists
 
@@ -34,8 +34,20 @@ build/sim/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 build/joined/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py --merge-only $< $@
 
+# datasheet plots from the spec folder of a run, e.g.
+#   make plots RUN=build/signoff/fangm/spec LABEL="signoff run at 52dd41a"
+# and the THD curve from the thd_sweep record, which names its own run; a plot is one more line
+PLOT_CORNERS := typical slow_cold fast_hot
+THD_RECORD ?= build/records/thd
+THD_CASES := typical_temp_0_vdd_2.0 typical_temp_27_vdd_2.0 typical_temp_70_vdd_2.0
+THD_FOLDERS = $(THD_CASES:%=$(THD_RECORD)/spec/thd_sweep/%)
+
 plots: build/gds/ota_bd.gds
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo 'plots: give RUN=<spec folder of a run> LABEL="<run name>"' >&2; exit 1; }
 	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png
+	$(PYTHON) scripts/plot_band.py $(PLOT_CORNERS:%=$(RUN)/band/%) --run "$(LABEL)" --png doc/band.png
+	$(PYTHON) scripts/plot_wakeup.py $(PLOT_CORNERS:%=$(RUN)/wakeup/%) --run "$(LABEL)" --png doc/wakeup.png
+	label="$$(cat $(THD_RECORD)/label)" && $(PYTHON) scripts/plot_thd.py $(THD_FOLDERS) --run "$$label" --png doc/thd_2v0.png
 
 # whole channel at typical, with its plot
 run: deps netlists
@@ -65,3 +77,11 @@ gmin-record: netlists
 	sed 's/^options = "gmin=1e-17 abstol=1e-16"$$/options = "gmin=1e-18 abstol=1e-17"/' signoff/fangm.toml > build/gmin/fangm.toml
 	grep -q 'gmin=1e-18 abstol=1e-17' build/gmin/fangm.toml
 	signoff sim build/gmin/fangm.toml channel --corner typical --out build/gmin/run
+
+# THD against amplitude at 2.0 V, typical process at 0, 27 and 70 C (doc/records.rst); the folder
+# keeps the commit it ran at for the plot's caption
+thd-record: netlists
+	commit=$$(git describe --always --dirty) && \
+	signoff sim benches/records.toml thd_sweep --corner typical --at vdd=2.0 --at temp=0,27,70 -j 2 --out $(THD_RECORD) && \
+	echo "thd_sweep record at $$commit (make thd-record)" > $(THD_RECORD)/label
+	label="$$(cat $(THD_RECORD)/label)" && $(PYTHON) scripts/plot_thd.py $(THD_FOLDERS) --run "$$label" --png doc/thd_2v0.png
