@@ -39,7 +39,7 @@ build/joined/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 # and the THD curve from the thd_sweep record, which names its own run; a plot is one more line
 PLOT_CORNERS := typical slow_cold fast_hot
 THD_RECORD ?= build/records/thd
-THD_CASES := typical_temp_0_vdd_2.0 typical_temp_27_vdd_2.0 typical_temp_70_vdd_2.0
+THD_CASES := typical_temp_0.0_vdd_2.0 typical_temp_27.0_vdd_2.0 typical_temp_70.0_vdd_2.0
 THD_FOLDERS = $(THD_CASES:%=$(THD_RECORD)/spec/thd_sweep/%)
 
 plots: build/gds/ota_bd.gds

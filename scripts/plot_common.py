@@ -51,6 +51,8 @@ def run_title(folder):
 
 def save(figure, png, run, kind):
     """Caption the figure with the run and the netlist, and write it."""
+    if not run.strip():
+        raise PlotError("no run named for the caption")
     figure.text(0.5, 0.005, f"{run}; {kind}", ha="center", va="bottom", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     png = pathlib.Path(png)

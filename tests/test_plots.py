@@ -179,3 +179,8 @@ def test_netlist_kind_from_the_included_cells(tmp_path):
 def test_netlist_kind_without_cells_fails(tmp_path):
     with pytest.raises(plot_common.PlotError):
         plot_common.netlist_kind([tmp_path])
+
+
+def test_caption_needs_a_run(tmp_path):
+    with pytest.raises(plot_common.PlotError):
+        plot_common.save(None, tmp_path / "plot.png", " ", "schematic")
