@@ -43,7 +43,7 @@ def main(arguments=None):
     except measure.MeasureError as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
-    for (amplitude, filter_mv, thd), name in zip(rows, SWEEP):
+    for name, (_, filter_mv, thd) in zip(SWEEP, rows):
         print(f"filter_amp_{name}_mv = {filter_mv:.6g}")
         print(f"thd_{name}_pct = {thd:.6g}")
     return 0

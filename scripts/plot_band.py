@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 from plot_common import CORNER_COLOURS, PlotError, main_guard, measure, netlist_kind, run_folder, save  # noqa: E402
@@ -58,7 +59,7 @@ def main():
     peak = max(20 * np.log10(magnitude.max()) for _, (_, magnitude, _) in responses)
     axes.set_ylim(peak - 30, peak + 4)
     axes.set_xlim(0.05, 200)
-    axes.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain, filter output over piezo (dB)")
