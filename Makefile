@@ -4,7 +4,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record model-records
+.PHONY: all deps netlists layout plots run test pytest signoff block clean gmin-record thd-record model-records
 
 all: netlists
 
@@ -34,8 +34,22 @@ build/sim/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 build/joined/ota_bd.spice: build/extracted/ota_bd.spice scripts/sim_netlist.py
 	$(PYTHON) scripts/sim_netlist.py --merge-only $< $@
 
+# datasheet plots from the spec folder of a run, e.g.
+#   make plots RUN=build/signoff/fangm/spec LABEL="signoff run at 52dd41a"
+# and the THD curve from the thd_sweep record, which names its own run; a plot is one more line
+PLOT_CORNERS := typical slow_cold fast_hot
+THD_RECORD ?= build/records/thd
+THD_CASES := typical_temp_0.0_vdd_2.0 typical_temp_27.0_vdd_2.0 typical_temp_70.0_vdd_2.0
+THD_FOLDERS = $(THD_CASES:%=$(THD_RECORD)/spec/thd_sweep/%)
+
 plots: build/gds/ota_bd.gds
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo 'plots: give RUN=<spec folder of a run> LABEL="<run name>"' >&2; exit 1; }
 	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png
+	$(PYTHON) scripts/plot_band.py $(PLOT_CORNERS:%=$(RUN)/band/%) --run "$(LABEL)" --png doc/band.png
+	$(PYTHON) scripts/plot_wakeup.py $(PLOT_CORNERS:%=$(RUN)/wakeup/%) --run "$(LABEL)" --png doc/wakeup.png
+	label="$$(cat $(THD_RECORD)/label)" && $(PYTHON) scripts/plot_thd.py $(THD_FOLDERS) --run "$$label" --png doc/thd_2v0.png
+	$(PYTHON) scripts/model_records.py $(RUN)/model --label "$(LABEL)"
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --label "$(LABEL)"
 
 # whole channel at typical, with its plot
 run: deps netlists
@@ -63,10 +77,9 @@ block: netlists
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 # model records over amplitude, frequency and an amplitude step, from the model bench's folder of a
-# run (doc/model_records.rst, doc/model_transfer.png)
-RUN ?= build/signoff/fangm/spec
-LABEL ?= the sign-off run in $(RUN)
+# run (doc/model_records.rst, doc/model_transfer.png); make plots redraws them too
 model-records: deps
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo 'model-records: give RUN=<spec folder of a run> LABEL="<run name>"' >&2; exit 1; }
 	$(PYTHON) scripts/model_records.py $(RUN)/model --label "$(LABEL)"
 
 # the channel bench at typical with gmin and abstol ten times lower than configured (doc/gmin_record.rst)
@@ -75,3 +88,13 @@ gmin-record: netlists
 	sed 's/^options = "gmin=1e-17 abstol=1e-16"$$/options = "gmin=1e-18 abstol=1e-17"/' signoff/fangm.toml > build/gmin/fangm.toml
 	grep -q 'gmin=1e-18 abstol=1e-17' build/gmin/fangm.toml
 	signoff sim build/gmin/fangm.toml channel --corner typical --out build/gmin/run
+
+# THD against amplitude at 2.0 V, typical process at 0, 27 and 70 C (doc/records.rst); the folder
+# keeps the commit it ran at for the plot's caption
+thd-record: netlists
+	commit=$$(git describe --always --dirty) && \
+	signoff sim benches/records.toml thd_sweep --corner typical --at vdd=2.0 --at temp=0,27,70 -j 2 --out $(THD_RECORD) && \
+	echo "thd_sweep record at $$commit (make thd-record)" > $(THD_RECORD)/label
+	label="$$(cat $(THD_RECORD)/label)" && $(PYTHON) scripts/plot_thd.py $(THD_FOLDERS) --run "$$label" --png doc/thd_2v0.png
+	$(PYTHON) scripts/model_records.py $(RUN)/model --label "$(LABEL)"
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --label "$(LABEL)"
