@@ -6,7 +6,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.bp) v(out) v(rst) v(xdut.xrect.cn) v(vref)
-tran 1m 25.03 0 1m uic
+tran 1m 25.03 0 10m uic
 let bp = v(xdut.bp)
 let out = v(out)
 let cn = v(xdut.xrect.cn)
