@@ -12,9 +12,9 @@
 * and inflates the vref ripple, so the transient decks integrate with gear. At the default reltol
 * of 1e-3, Newton accepted a false state of the preamp at one such crossover in two of three 25 s
 * runs, so these decks converge ten times tighter.
-* The 25 s runs at zero input step up to 10 ms, since nothing then moves faster than the preamp and
-* averager time constants. Runs with a tone keep 1 ms steps: at 2 ms the damping of gear lowered the
-* filter amplitude by 0.17 % and moved out by 0.15 mV.
+* The 25 s runs at zero input step up to 10 ms, as the channel then only settles. Runs with a tone
+* keep 1 ms steps, because at 2 ms the filter amplitude read from the stored points fell by 0.17 %
+* and out by 0.15 mV.
 .option method=gear reltol=1e-4
 .param wake = 1m
 .param release = {wake + 20m}
