@@ -77,8 +77,8 @@ def multitone_deck(c_sensor, path):
 
 
 # WHOLE CHANNEL
-# A 25 s run as in the channel bench, at zero input or one level. The four run two at a time beside
-# the fitting runs, so a corner costs three processes and about as long as the channel bench.
+# A 25 s run as in the channel bench, at zero input (up to 10 ms steps) or one level (1 ms). The
+# four run two at a time beside the fitting runs, so a corner costs three processes.
 CHANNEL_DECK = """* whole channel at {amp} Vp, 10 Hz
 .include benches/host.spice
 .param amp = {amp}
@@ -88,7 +88,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.bp) v(out) v(rst) v(xdut.xrect.cn) v(vref)
-tran 1m 25.03 0 1m uic
+tran 1m 25.03 0 {step} uic
 let bp = v(xdut.bp)
 let out = v(out)
 let cn = v(xdut.xrect.cn)
@@ -172,7 +172,8 @@ def start_channel(folder, header, netlist, pool):
     """The four 25 s runs, handed to the pool."""
     runs = [("zero", 0.0)] + [(level, 1e-3 * millivolts) for level, millivolts in LEVELS_MVP.items()]
     return [pool.submit(spice.simulate, f"channel_{name}",
-                        CHANNEL_DECK.format(amp=f"{amp:g}", path=folder / f"{name}.dat"), folder, header, netlist)
+                        CHANNEL_DECK.format(amp=f"{amp:g}", step="1m" if amp else "10m", path=folder / f"{name}.dat"),
+                        folder, header, netlist)
             for name, amp in runs]
 
 

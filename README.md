@@ -6,6 +6,9 @@ the 0.5 to 15 Hz motion signal, rectifies it in current mode and averages it ove
 quasi-DC level to a slow 10-bit ADC. Every device is a g5v0d10v5 transistor, a res_xhigh_po resistor
 or a MIM capacitor, and the channel runs from 2.0 to 3.2 V over 0 to 70 C.
 
+fangm has no logic beyond the inverters of the pins cell, so it has no RTL, no Icarus testbench and
+no OpenROAD flow.
+
 The filter and averager transconductors use bulk degeneration together with source degeneration: the
 n-well of each input PMOS is tied to its partner's source and a res_xhigh_po resistor joins the two
 sources. This widens the linear range at 2.0 V and brings gm down to picosiemens while the bias
@@ -123,10 +126,12 @@ means that everything that failed is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | the whole channel at typical, 25 s at 0.3 mVp and at zero input, and its plot `doc/function_typical.png` |
+| `make run` | the main job: the whole channel at typical, 25 s at 0.3 mVp and at zero input, and its plot `doc/function_typical.png` (MAKE_RUN_TIME) |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws `build/gds/ota_bd.gds` |
-| `make plots` | redraws `doc/ota_bd_layout.png` from the GDS |
+| `make plots RUN=DIR LABEL=TEXT` | redraws every plot and generated table of the datasheet from the `spec` folder of a run |
+| `make model-records RUN=DIR LABEL=TEXT` | the model's transfer, response and settling records (`doc/model_records.rst`) |
+| `make thd-record` | THD against amplitude at 2.0 V, 0 to 70 C (`doc/records.rst`) |
 | `make block BENCH=NAME CORNER=C` | one design deck of `benches/blocks.toml` |
 | `make gmin-record` | the channel bench at typical with gmin and abstol ten times lower (`doc/gmin_record.rst`) |
 
@@ -140,13 +145,13 @@ means that everything that failed is on the list in `signoff/pending`.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `filter.spice` and `fangm.spice` are parents that decks include |
 | layout/ | `ota_bd.py`, which draws ota_bd with klayout.db |
-| benches/ | ngspice decks, one a row; the command benches `smallsignal.py`, `stability.py` and `mismatch.py`; the loop circuits in `benches/loops/`; design configurations |
+| benches/ | ngspice decks, one a row; the command benches `smallsignal.py`, `stability.py`, `mismatch.py` and `model.py`; the loop circuits in `benches/loops/`; design and record configurations |
 | fangm/ | the measurements of the post scripts, and `spice.py`, which runs the command benches' decks |
-| model/ | the rectifier and averager equations that the mismatch bench applies |
-| scripts/ | the simulation copy of each cell (`sim_netlist.py`) and the plots |
+| model/ | the behavioural model, one module a block (`doc/model.rst`) |
+| scripts/ | the simulation copy of each cell (`sim_netlist.py`), the plots, the model records and the datasheet table |
 | signoff/ | the configurations, the locked limits copied unchanged, and `pending` |
-| doc/ | design review, failure notes, attempts on missed rows, crossing runs, gmin record, CPU record, plots |
-| tests/ | pytest for the measurements, the model and the netlist copy, with cases in tests/cases |
+| doc/ | datasheet, model, design review, failure notes, attempts on missed rows, planted faults, records, crossing runs, gmin record, CPU record, plots |
+| tests/ | pytest for the measurements, the model, the records and the netlist copy, with cases in tests/cases and the planted faults in tests/faults |
 
 Simulation uses `build/sim/CELL.spice`, written by `scripts/sim_netlist.py` from `cells/`. ngspice
 evaluates the kit's res_xhigh_po body as a behavioural resistor, which drops its temperature
