@@ -47,6 +47,7 @@ plots: build/gds/ota_bd.gds
 	$(PYTHON) scripts/plot_layout.py build/gds/ota_bd.gds doc/ota_bd_layout.png
 	$(PYTHON) scripts/plot_band.py $(PLOT_CORNERS:%=$(RUN)/band/%) --run "$(LABEL)" --png doc/band.png
 	$(PYTHON) scripts/plot_wakeup.py $(PLOT_CORNERS:%=$(RUN)/wakeup/%) --run "$(LABEL)" --png doc/wakeup.png
+	$(PYTHON) scripts/plot_function.py $(RUN)/function/typical doc/function_typical.png --run "$(LABEL)"
 	label="$$(cat $(THD_RECORD)/label)" && $(PYTHON) scripts/plot_thd.py $(THD_FOLDERS) --run "$$label" --png doc/thd_2v0.png
 	$(PYTHON) scripts/model_records.py $(RUN)/model --label "$(LABEL)"
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --label "$(LABEL)"
@@ -57,7 +58,8 @@ run: deps netlists
 	@echo "  about 8 CPU minutes, in build/signoff/fangm.sim.function/spec/function/typical"
 	signoff sim signoff/fangm.toml function --corner typical
 	@echo "make run: plot of the run in doc/function_typical.png"
-	$(PYTHON) scripts/plot_function.py build/signoff/fangm.sim.function/spec/function/typical doc/function_typical.png
+	$(PYTHON) scripts/plot_function.py build/signoff/fangm.sim.function/spec/function/typical doc/function_typical.png \
+		--run "make run at $$(git rev-parse --short HEAD 2>/dev/null || echo an unknown commit)"
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

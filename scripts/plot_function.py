@@ -17,6 +17,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
+    parser.add_argument("--run", default="", help="the run that made the folder, for the title")
     arguments = parser.parse_args()
     signal = measure.read_wrdata(arguments.folder / "0p3.dat")
     zero = measure.read_wrdata(arguments.folder / "zero.dat")
@@ -32,7 +33,8 @@ def main():
     bottom.set_ylabel("out (mV)")
     bottom.set_xlabel("time (s)")
     bottom.legend()
-    top.set_title("function bench, typical: schematic with extracted ota_bd")
+    title = "function bench, typical: schematic with extracted ota_bd"
+    top.set_title(f"{title}, {arguments.run}" if arguments.run else title, fontsize=9)
     figure.tight_layout()
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.png)
