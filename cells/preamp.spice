@@ -157,12 +157,14 @@ xgate_follow gate_pr out sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1.0 pF
 xgate_hold gate_pr vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 ; 0.84 pF, with the wiring a gate share of 0.54
 
 * VCM LOWPASS
-* A string like the feedback one, about 4.8 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
-* so the gate swing moves no charge into plus.
-xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.42 as=0.42 pd=2.68 ps=2.68
-xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.42 as=0.42 pd=2.68 ps=2.68
-xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.42 as=0.42 pd=2.68 ps=2.68
-xlowpass4 l3 gate_pr plus vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.42 as=0.42 pd=2.68 ps=2.68
+* A string like the feedback one, about 2.4 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
+* so the gate swing moves no charge into plus. Its units stay at 0.84/1 and conduct about twice as much
+* as the feedback units. At 0.84/2 the string was too slow to return plus to vcm between the fall of
+* rst and the late release, and plus kept 73 uV of the release step at fast_hot.
+xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlowpass4 l3 gate_pr plus vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass_cap plus vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 xbypass vcm rst plus vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 ; isolated p-well at vcm
 * The dummy takes back the half channel that the bypass leaves on plus at release.
@@ -225,6 +227,7 @@ cw_n9 n9 vss 1f
 cw_divide divide vss 2f
 cw_clear_mid clear_mid vss 1f
 cw_set_mid set_mid vss 1f
+cw_boost_mid boost_mid vss 1f
 cw_hold hold vss 2f
 cw_late_n late_n vss 1f
 cw_rst_late rst_late vss 3f
