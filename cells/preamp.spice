@@ -90,22 +90,25 @@ xreset_dummy sum rstb_late sum vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=
 * The units are drawn on one active strip, so f1 to f3 are uncontacted diffusions 0.3 um long. At
 * 70 C the contacted pair on each inner node leaked into the well a fifth of a unit's conductance,
 * and the string lost a third of its current there (4.5 s at slow_hot).
-xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.42 as=0.126 pd=2.68 ps=1.14 ; 1.2 TOhm a unit
-xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.126 as=0.126 pd=1.14 ps=1.14
-xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.126 as=0.126 pd=1.14 ps=1.14
-xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.126 as=0.42 pd=1.14 ps=2.68
+* The unit size is set by the replica below. Units of 0.42/1.5 have less gate area on the vcm wells
+* than 0.84/1. With 0.84/2 the rise of gate_pr when rst falls pushed vcm up through the wells, and
+* plus kept 39 uV above vcm after release at fast_hot.
+xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.21 as=0.063 pd=1.84 ps=0.72 ; 1.2 TOhm a unit
+xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.063 pd=0.72 ps=0.72
+xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.063 pd=0.72 ps=0.72
+xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.21 pd=0.72 ps=1.84
 
 * STRING GATE REPLICA
 * The replica runs at the current density of the feedback units with its source on out, so the gate
-* tracks out at DC. 3840 units at 81 pA give each feedback unit about 21 fA of saturation current,
+* tracks out at DC. 3840 units at 85 pA give each feedback unit about 22 fA of saturation current,
 * 1.2 TOhm at zero bias. During rst the replica also carries the gate divider, which power-up leaves
 * 0.1 to 0.4 V above its level. At 3.1 pA it left the string gate 75 mV high at release (typical).
-* Units of 0.42/2 put the replica's gate 34 mV above vss at slow_cold, where the sink fell into
-* triode and the time constant rose to 2.6 s. Units of 0.84/2 sit 55 mV lower in Vsg than those,
-* so the sink keeps about 85 mV there. The replica is diode-connected, so its Vsd is its Vsg, and at
-* 70 C on fast silicon units of 0.84/1 needed only 30 to 40 mV (about one UT). The replica then passed
-* 0.6 to 0.7 of the saturation current that sets the string's conductance, and the time constant
-* read 1.05 s after release at fast_hot_low_supply. Units twice as long need 27 mV more there.
+* The replica is diode-connected, so its Vsd is its Vsg. At 70 C on fast silicon units of 0.84/1
+* needed only 30 to 40 mV (about one UT), so the replica passed 0.6 to 0.7 of the saturation current
+* that sets the string's conductance, and the time constant read 1.05 s after release at
+* fast_hot_low_supply. Units of 0.42/1.5 need about 80 mV there. The same units put the gate about
+* 60 mV above vss at slow_cold, where the sink passes nine tenths of its current. Units of 0.42/2
+* left it 34 to 40 mV above vss, and the time constant rose to 3.0 s there.
 xdivide_p1 d1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p2 d2 ibias d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p3 d3 ibias d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -117,20 +120,21 @@ xdivide_p8 d8 ibias d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 p
 xdivide_p9 d9 ibias d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p10 divide ibias d9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 ; ten in series, 0.25 nA
 xdivide_diode divide divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=8 m=8 ; eight units, 31 pA each
-xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26
-xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=26 m=26 ; ten in series of 26, 81 pA
-xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.21 as=0.21 pd=1.34 ps=1.34 mult=3840 m=3840 ; fingers share their diffusions
+xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
+xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27 ; ten in series of 27, 85 pA
+xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.105 as=0.105 pd=0.92 ps=0.92 mult=3840 m=3840 ; fingers share their diffusions
 xdivide_clamp divide pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * During rst eight more units of the divide current pull the replica's gate down, so it lies below its
-* level when rst falls. Without them it was still 53 mV high at the late release at slow_cold.
+* level when rst falls whatever power-up left. With units of 0.84/2 and no pull-down it was still
+* 53 mV high at the late release at slow_cold.
 xreplica_boost gate_r divide boost_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=8 m=8 ; 0.25 nA in rst
 xreplica_boost_switch boost_mid rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; long for low leakage in run mode
 
@@ -139,7 +143,7 @@ xgate_filter gate_pr gate_r gate_r gate_r sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 
 * STRING GATE PRECHARGE
 * The replica's gate follows out through its own gate capacitance, but it can pull the divider down
-* only with its sink, about 10 V/s however many units it has. Power-up leaves the divider 0.1 to
+* only with its sink, about 20 V/s however many units it has. Power-up leaves the divider 0.1 to
 * 0.4 V high, so rst clears gate_pr to vss instead, and between the fall of rst and the late release
 * the replica pulls it up from below, where its current grows exponentially. Both strings conduct
 * hard meanwhile, which sum and plus do not see: sum is still tied to out, and vcm absorbs what the
@@ -157,10 +161,10 @@ xgate_follow gate_pr out sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1.0 pF
 xgate_hold gate_pr vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 ; 0.84 pF, with the wiring a gate share of 0.54
 
 * VCM LOWPASS
-* A string like the feedback one, about 2.4 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
-* so the gate swing moves no charge into plus. Its units stay at 0.84/1 and conduct about twice as much
-* as the feedback units. At 0.84/2 the string was too slow to return plus to vcm between the fall of
-* rst and the late release, and plus kept 73 uV of the release step at fast_hot.
+* A string like the feedback one, about 1.1 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
+* so the gate swing moves no charge into plus. Its units stay at 0.84/1 and conduct about three times
+* as much as the feedback units, so plus follows vcm for longer after rst falls. Units of 0.84/2 left
+* plus 73 uV above vcm after release at fast_hot.
 xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
