@@ -81,34 +81,25 @@ xreset out rst_late sum vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as
 xreset_dummy sum rstb_late sum vcm sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
 
 * FEEDBACK PSEUDO-RESISTOR
-* Four PMOS units with their n-wells at vcm. No diffusion on sum swings against its well, and the
+* Four short PMOS units with their n-wells at vcm. No diffusion on sum swings against its well, and the
 * inner nodes carry at most three quarters of the output. The gate follows out by n/2 (0.54, from the
 * capacitive divider below), so the unit next to out conducts more on the rising half exactly as much
 * as the unit next to sum does on the falling half, and a full output swing leaves the DC where it
 * was. With a gate share of 0.89 the units next to sum were driven far too hard and 105 mVp at out
 * moved the output DC up by 27 to 32 mV at 70 C.
-* The units are drawn on one active strip, so f1 to f3 are uncontacted diffusions 0.3 um long. At
-* 70 C the contacted pair on each inner node leaked into the well a fifth of a unit's conductance,
-* and the string lost a third of its current there (4.5 s at slow_hot).
-* The unit size is set by the replica below. Units of 0.42/1.5 have less gate area on the vcm wells
-* than 0.84/1. With 0.84/2 the rise of gate_pr when rst falls pushed vcm up through the wells, and
-* plus kept 39 uV above vcm after release at fast_hot.
-xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.21 as=0.063 pd=1.84 ps=0.72 ; 1.2 TOhm a unit
-xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.063 pd=0.72 ps=0.72
-xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.063 pd=0.72 ps=0.72
-xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.063 as=0.21 pd=0.72 ps=1.84
+xfeedback1 out gate_pr f1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 ; 1.4 TOhm a unit
+xfeedback2 f1 gate_pr f2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xfeedback3 f2 gate_pr f3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xfeedback4 f3 gate_pr sum vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 
 * STRING GATE REPLICA
 * The replica runs at the current density of the feedback units with its source on out, so the gate
-* tracks out at DC. 3840 units at 85 pA give each feedback unit about 22 fA of saturation current,
-* 1.2 TOhm at zero bias. During rst the replica also carries the gate divider, which power-up leaves
+* tracks out at DC. 3840 units at 72 pA give each feedback unit about 19 fA of saturation current,
+* 1.4 TOhm at zero bias. During rst the replica also carries the gate divider, which power-up leaves
 * 0.1 to 0.4 V above its level. At 3.1 pA it left the string gate 75 mV high at release (typical).
-* The replica is diode-connected, so its Vsd is its Vsg. At 70 C on fast silicon units of 0.84/1
-* needed only 30 to 40 mV (about one UT), so the replica passed 0.6 to 0.7 of the saturation current
-* that sets the string's conductance, and the time constant read 1.05 s after release at
-* fast_hot_low_supply. Units of 0.42/1.5 need about 80 mV there. The same units put the gate about
-* 60 mV above vss at slow_cold, where the sink passes nine tenths of its current. Units of 0.42/2
-* left it 34 to 40 mV above vss, and the time constant rose to 3.0 s there.
+* Units of 0.42/2 put the replica's gate 34 mV above vss at slow_cold, where the sink fell into
+* triode and the time constant rose to 2.6 s. Units four times as wide for their length sit 45 mV
+* lower in Vsg at the same current, so the sink keeps about 110 mV there.
 xdivide_p1 d1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p2 d2 ibias d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p3 d3 ibias d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -120,23 +111,18 @@ xdivide_p8 d8 ibias d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 p
 xdivide_p9 d9 ibias d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xdivide_p10 divide ibias d9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 ; ten in series, 0.25 nA
 xdivide_diode divide divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=8 m=8 ; eight units, 31 pA each
-xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27
-xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=27 m=27 ; ten in series of 27, 85 pA
-xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.105 as=0.105 pd=0.92 ps=0.92 mult=3840 m=3840 ; fingers share their diffusions
+xdivide_n1 gate_r divide n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n2 n1 divide n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n3 n2 divide n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n4 n3 divide n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n5 n4 divide n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n6 n5 divide n6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n7 n6 divide n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n8 n7 divide n8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n9 n8 divide n9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23
+xdivide_n10 n9 divide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=23 m=23 ; ten in series of 23, 72 pA
+xreplica gate_r gate_r out out sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 mult=3840 m=3840
 xdivide_clamp divide pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* During rst eight more units of the divide current pull the replica's gate down, so it lies below its
-* level when rst falls whatever power-up left. With units of 0.84/2 and no pull-down it was still
-* 53 mV high at the late release at slow_cold.
-xreplica_boost gate_r divide boost_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 mult=8 m=8 ; 0.25 nA in rst
-xreplica_boost_switch boost_mid rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; long for low leakage in run mode
 
 * STRING GATE FILTER
 xgate_filter gate_pr gate_r gate_r gate_r sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; off, n-well at gate_r
@@ -150,10 +136,7 @@ xgate_filter gate_pr gate_r gate_r gate_r sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 * lowpass string returns to plus. In run mode the middle of the clear switch is held at gate_r, so
 * no junction on gate_pr is biased.
 xgate_clear gate_pr rst clear_mid gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; isolated p-well at gate_r
-* The clear sink is long because in run mode its leakage reaches gate_r through the hold switch and
-* adds to the replica's current. At L = 0.5 it passed 30 pA of the replica's 100 to 130 pA at 70 C on
-* fast silicon.
-xgate_clear_sink clear_mid rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xgate_clear_sink clear_mid rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xgate_clear_hold clear_mid rstb gate_r gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; isolated p-well at gate_r
 xgate_set gate_r rst_late set_mid gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; isolated p-well at gate_r
 xgate_set_open set_mid rst_turned gate_pr gate_r sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; on from the fall of rst
@@ -161,10 +144,8 @@ xgate_follow gate_pr out sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1.0 pF
 xgate_hold gate_pr vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 ; 0.84 pF, with the wiring a gate share of 0.54
 
 * VCM LOWPASS
-* A string like the feedback one, about 1.1 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
-* so the gate swing moves no charge into plus. Its units stay at 0.84/1 and conduct about three times
-* as much as the feedback units, so plus follows vcm for longer after rst falls. Units of 0.84/2 left
-* plus 73 uV above vcm after release at fast_hot.
+* A string like the feedback one, about 5.5 TOhm with 20 pF. Its diffusions and n-wells all sit at vcm,
+* so the gate swing moves no charge into plus.
 xlowpass1 vcm gate_pr l1 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass2 l1 gate_pr l2 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xlowpass3 l2 gate_pr l3 vcm sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
@@ -231,7 +212,6 @@ cw_n9 n9 vss 1f
 cw_divide divide vss 2f
 cw_clear_mid clear_mid vss 1f
 cw_set_mid set_mid vss 1f
-cw_boost_mid boost_mid vss 1f
 cw_hold hold vss 2f
 cw_late_n late_n vss 1f
 cw_rst_late rst_late vss 3f
