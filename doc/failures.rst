@@ -361,3 +361,17 @@ samples the zero-input level from 14.9 to 70.7 mV to 3.2 to 54.2 mV above vref (
 samples draw their device values in a new order, so sample by sample they do not compare.
 ``filter_ac``, ``filter_thd`` and ``preamp_wakeup``, design decks outside CI, still take an ideal
 vref.
+
+Preamp time constant at the hot crossings
+-----------------------------------------
+At the slow_hot crossing the feedback time constant read 4.49 s settled, and at
+fast_hot_low_supply 1.05 s after release, 4.3 times apart where the window of 1 to 3 s allows 3. At
+70 C the contacted diffusions on the string's inner nodes leak a fifth of a unit's conductance into
+the vcm wells, so the string passes less current than four units in series. On fast silicon at
+70 C the off clear sink leaks 30 pA into the replica's 100 to 130 pA, and the diode-connected
+replica runs at about one UT of Vsd, where it passes well under the saturation current that sets
+the units' conductance.
+
+No fix is kept. Three attempts brought the time constant within 1 to 3 s at every corner and
+crossing (attempt 3 apart from one false operating point), but each missed ``preamp_plus_release``
+at fast_hot or ``preamp_tone_dc`` at ss and 70 C (``doc/attempts.rst``).
