@@ -377,3 +377,17 @@ Fix: the model bench fits the bandpass and the coupling to a multitone transient
 0.02 to 0.03 dB rms, and the model's filter amplitude at 10 Hz lies within 0.5 % (typical) to 3.3 %
 (fast_hot, 0.95 mVp) of the channel bench's. The band rows still take ``.ac`` at rest, and
 ``doc/attempts.rst`` gives the edges in operation beside them.
+
+Preamp time constant at the hot crossings
+-----------------------------------------
+At the slow_hot crossing the feedback time constant read 4.49 s settled, and at
+fast_hot_low_supply 1.05 s after release, 4.3 times apart where the window of 1 to 3 s allows 3. At
+70 C the contacted diffusions on the string's inner nodes leak a fifth of a unit's conductance into
+the vcm wells, so the string passes less current than four units in series. On fast silicon at
+70 C the off clear sink leaks 30 pA into the replica's 100 to 130 pA, and the diode-connected
+replica runs at about one UT of Vsd, where it passes well under the saturation current that sets
+the units' conductance.
+
+No fix is kept. Three attempts brought the time constant within 1 to 3 s at every corner and
+crossing (attempt 3 apart from one false operating point), but each missed ``preamp_plus_release``
+at fast_hot or ``preamp_tone_dc`` at ss and 70 C (``doc/attempts.rst``).
