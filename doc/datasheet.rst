@@ -160,7 +160,37 @@ The host wakes the channel as follows:
 Typical performance curves
 --------------------------
 
-CURVES
+Each curve is drawn by a script in ``scripts/`` from the waveforms or figures that a bench wrote,
+and ``make plots RUN=... LABEL=...`` redraws all of them. The caption of each names its run.
+
+Averaged output against input amplitude at 10 Hz: the model fitted at each corner (lines) and the
+model bench's 25 s transistor runs (points). The model is held to the points within 10 %
+(model_agreement), and ``doc/model_records.rst`` gives its transfer from 0.05 to 2 mVp, its
+response from 0.2 to 40 Hz and its settling after a step in amplitude.
+
+.. image:: model_transfer.png
+
+Gain from piezo to filter output at the three corners, from ``.ac`` on the channel's operating
+point at rest. In operation the rectifier loads the filter more, and the upper edge lies 1.4 to 3.9 Hz
+lower (the model fitted to a multitone, ``doc/attempts.rst``).
+
+.. image:: band.png
+
+THD at the filter output against amplitude at 2.0 V, typical process, at 0, 27 and 70 C
+(``make thd-record``, ``doc/records.rst``). The specification sets the point at 0.95 mVp. Below
+0.6 mVp the kick that the rectifier's crossover leaves on the filter output (0.6 to 0.7 mV at each
+zero crossing) dominates, and above 1 mVp the filter compresses.
+
+.. image:: thd_2v0.png
+
+Wake-up with no input: filter output and out less vref after release at the three corners. A
+spike of about 6 mV on bp and 8 mV on out lasts about 20 us as rst falls.
+
+.. image:: wakeup.png
+
+The whole channel at typical with 0.3 mVp at 10 Hz and with no input (the function bench).
+
+.. image:: function_typical.png
 
 Layout
 ------
@@ -176,4 +206,14 @@ with estimated junction areas and wire loads, and have no layout yet.
 Limitations
 -----------
 
-LIMITATIONS
+These are open in ``signoff/pending`` with their figures, and ``doc/attempts.rst`` keeps the
+attempts on them:
+
+- The rectified mean at 9.4 mVp at the rectifier's input (0.1 mVp at the piezo) reads up to
+  -3.4 % against the block's own 2 % budget, because the steering node stalls at each zero
+  crossing. The channel's own rows at 0.1 mVp are met.
+- The rectifier adds up to 0.52 % of THD to the filter output at fast_hot and 0 C against its
+  0.5 % budget. thd_2v0 is met.
+- A 25 s run with a tone costs 230 to 450 CPU s in ngspice, so CI runs longer than 30 minutes.
+
+PRE_TAU_LIMITATION
