@@ -55,7 +55,7 @@ plots: build/gds/ota_bd.gds
 # whole channel at typical, with its plot
 run: deps netlists
 	@echo "make run: two 25 s transients of the whole channel at typical (0.3 mVp at 10 Hz and zero input),"
-	@echo "  about 8 CPU minutes, in build/signoff/fangm.sim.function/spec/function/typical"
+	@echo "  about 7 minutes, in build/signoff/fangm.sim.function/spec/function/typical"
 	signoff sim signoff/fangm.toml function --corner typical
 	@echo "make run: plot of the run in doc/function_typical.png"
 	$(PYTHON) scripts/plot_function.py build/signoff/fangm.sim.function/spec/function/typical doc/function_typical.png \

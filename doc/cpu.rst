@@ -347,3 +347,19 @@ Not run
 The whole ``signoff run``, the other benches that include ``benches/host.spice`` (their options are
 unchanged), the crossing corners and repeated 25 s runs to count false states were not run. The
 zero-input steps were not tried on the ``noise``, ``band`` and ``stability`` settling transients.
+
+With the model bench
+--------------------
+``signoff run signoff/fangm.toml`` at commit 92742ac, with the model bench and the zero-input
+steps above, took 33 minutes of wall time and 229 CPU minutes (user time), against 25.5 minutes
+and 168 CPU minutes at 52dd41a. The model bench runs its four 25 s transients two at a time beside
+its fitting runs (the channel's small-signal solve with ``.noise``, 2 minutes, a 3 s multitone
+transient, about 70 s, and the rectifier_dc and averager_offset decks, 6 s). From the times of its
+files, each corner of the model bench took 1135 to 1157 s of wall time and each corner of
+``channel`` 1111 to 1209 s, while up to eight benches shared the cores; the ``function`` bench at
+typical took 408 s and ``wakeup`` 108 s. The model bench's zero-input runs took 82 to 122 s, its
+0.95 mVp runs, which ran last with fewer processes beside them, 293 to 362 s, and its 0.1 and
+0.3 mVp runs 756 to 884 s, while its own two runs and the other benches' put more processes than
+cores on the machine. Together with pytest, the netlists and ``signoff run
+signoff/ota_bd.toml``, CI therefore runs over the 30 minutes it aims at; the tone runs, set by the
+rectifier's crossovers, are the cost (``cpu:tone_run_25s`` in ``signoff/pending``).

@@ -111,7 +111,12 @@ capacitors high) and fast_hot (ff, 3.2 V, 70 C, resistors and capacitors low).
 Electrical characteristics
 --------------------------
 
-RUN_PARAGRAPH
+The table comes from ``signoff run signoff/fangm.toml`` at commit 92742ac on the transistor
+schematics with ota_bd simulated from its extracted layout in all four filter positions, and is
+generated from that run's values (``scripts/datasheet_table.py``). Its verdict was SIGNOFF OPEN with
+the three rectifier rows of ``signoff/pending`` as its only failures. Supply current at slow_cold
+and fast_hot is 241 and 420 nA (``signoff sim signoff/fangm.toml supply --corner C`` at the same
+commit), as the row itself is set at typical.
 
 .. include:: characteristics.rst
 
@@ -216,4 +221,6 @@ attempts on them:
   0.5 % budget. thd_2v0 is met.
 - A 25 s run with a tone costs 230 to 450 CPU s in ngspice, so CI runs longer than 30 minutes.
 
-PRE_TAU_LIMITATION
+- The preamp's feedback time constant leaves the 1 to 3 s of its own rows at two corner crossings
+  outside the sign-off corners (4.49 s at ss, 2.0 V, 70 C with passives high, 1.05 s after release
+  at ff, 2.0 V, 70 C with passives low). The whole channel was not simulated at those crossings.

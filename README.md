@@ -45,25 +45,25 @@ unipolar range; the pedestal cancels in every figure taken less the zero-input v
 
 ## Results
 
-All figures come from one `signoff run signoff/fangm.toml` at commit 52dd41a on 2026-12-21, on the
-transistor schematics with ota_bd simulated from its extracted layout in all four filter
-positions, at typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and capacitors high)
-and fast_hot (ff, 3.2 V, 70 C, low). Every resistor carries the temperature coefficient and noise
-that `build/sim` restores. Band and noise come from `.ac` and `.noise` on the whole channel at an
+All figures come from one `signoff run signoff/fangm.toml` at commit 92742ac on 2026-12-21 (33
+minutes of wall time, 229 CPU minutes, verdict SIGNOFF OPEN with the three rectifier rows of
+`signoff/pending` as its only failures and the three planted faults caught), on the transistor
+schematics with ota_bd simulated from its extracted layout in all four filter positions, at
+typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and capacitors high) and fast_hot
+(ff, 3.2 V, 70 C, low). Every resistor carries the temperature coefficient and noise that
+`build/sim` restores. Band and noise come from `.ac` and `.noise` on the whole channel at an
 operating point solved by Newton down to gmin 1.5e-16 / 2.1e-16 / 1e-17 (typical / slow_cold /
-fast_hot; the configured gmin is 1e-17); the stability bench solves its loops down to 1e-17 /
-2.8e-17 / 7.9e-17. The mismatch rows come from the model's equations fed by 30 fixed-seed samples
-of short block benches; no other figure comes from a model, and the behavioural model is not
-built yet. The supply current at slow_cold and fast_hot comes from `signoff sim signoff/fangm.toml
-supply --corner C` on the same netlists, as the row itself is set at typical. The averager's
-``averager_offset`` bench was changed after that run to take its vref and input from the rectifier
-at rest instead of ideal sources; its leakage row and the three mismatch rows below come from
-`signoff sim signoff/fangm.toml averager_offset` at each corner and `... mismatch --corner typical`
-after that change, on the schematic.
+fast_hot; the configured gmin is 1e-17). The mismatch rows come from the model's equations fed by
+30 fixed-seed samples of short block benches, and the model row from the behavioural model fitted
+at each corner (`doc/model.rst`); every other figure is the schematic's. The supply current at
+slow_cold and fast_hot comes from `signoff sim signoff/fangm.toml supply --corner C` at the same
+commit, as the row itself is set at typical. `signoff run signoff/ota_bd.toml` at the same commit
+ends with SIGNOFF PASS (DRC, LVS, extraction, transconductance and its planted fault). The
+datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Supply current, no input | at most 500 nA | 325 nA | 239 nA | 413 nA | met (row at typical) |
+| Supply current, no input | at most 500 nA | 325 nA | 241 nA | 420 nA | met (row at typical) |
 | Power-down current | at most 20 nA | 0.023 nA | 0.003 nA | 0.60 nA | met |
 | Gain at 8 Hz | 38.5 to 41.5 dB | 40.13 | 39.17 | 40.75 | met |
 | THD at 0.95 mVp, 10 Hz, 2.0 V (0 C / 70 C) | at most 1 % | 0.67 / 0.88 | 0.64 / 0.89 | 0.84 / 0.67 | met |
@@ -73,15 +73,15 @@ after that change, on the schematic.
 | Whole channel at 0.3 mVp (function) | within 15 % | -2.5 % | | | met |
 | Averaged output under mismatch, 0.1 mVp (model, 30 samples) | within 25 % | -14.8 to +2.1 % | | | met |
 | Averaged output under mismatch, 0.95 mVp (model, 30 samples) | within 15 % | -4.2 to +5.1 % | | | met |
-| Wake-up, filter output 50 ms after release | within 5 mV | 3.44 | 1.83 | 3.18 | met |
-| Wake-up, averaged output drift over 25 s | within 3 mV | -0.07 | +0.15 | -0.19 | met |
+| Wake-up, filter output 50 ms after release | within 5 mV | 3.47 | 1.82 | 3.15 | met |
+| Wake-up, averaged output drift over 25 s | within 3 mV | -0.07 | +0.18 | -0.19 | met |
 | Preamp phase margin (worse of run and precharge) | at least 45 deg | 78.7 | 82.4 | 70.0 | met |
 | Rectifier phase margin (worst over its current) | at least 45 deg | 56.5 | 62.2 | 54.8 | met |
 | Averager phase margin (normal, fast and dump) | at least 45 deg | 90.1 | 90.1 | 90.1 | met |
 | Reference 5 ms after ramp or pd release | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | Band corners (stretch) | 0.35 to 0.7 and 11 to 20 Hz | 0.51, 17.5 | 0.37, 13.2 | 0.68, 24.1 | upper missed at fast_hot |
 | Averaged output at 0.95 mVp, 1.8 V (stretch) | within 15 % | -2.4 % | -4.4 % | | met |
-| Model agreement | within 10 % | | | | not built |
+| Model against transistors, worst of 0.1, 0.3 and 0.95 mVp (model) | within 10 % | 2.5 % | 2.5 % | 3.9 % | met |
 
 Rows of the project's own, from the design review (block benches with bias_ref, same run):
 
@@ -93,6 +93,7 @@ Rows of the project's own, from the design review (block benches with bias_ref, 
 | Preamp output DC shift at 0.95 mVp, 70 C, 2.0 V | within 10 mV | +2.9 | +0.2 | +3.9 | met |
 | Rectifier systematic offset | within 0.1 mV | 0.048 | 0.045 | 0.054 | met |
 | Rectifier dead zone | at most 0.2 mV | 0.043 | 0.034 | 0.045 | met |
+| Rectifier half-wave gain, sourcing / sinking | 0.97 to 1.03 | 0.991 / 0.996 | 0.991 / 0.995 | 0.991 / 0.996 | met |
 | Rectifier full scale, sourcing / sinking | at least 50 nA | 61 / 98 | 54 / 67 | 72 / 133 | met |
 | Rectified mean at 9.4 mVp, 10 / 15 Hz | within 2 % | -1.76 / -2.50 | -2.40 / -3.38 | -2.01 / -2.66 | missed |
 | Rectified mean at 89 mVp, 10 / 15 Hz | within 2 % | -0.88 / -0.99 | -0.97 / -1.15 | -0.93 / -1.04 | met |
@@ -106,15 +107,17 @@ Rows of the project's own, from the design review (block benches with bias_ref, 
 | Averager level shift from leakage at 70 C | within 0.5 mV | -0.138 | -0.109 | -0.133 | met |
 | Zero-input out above vref under mismatch (model, 30 samples) | at least 0 | 3.2 to 54.2 mV | | | met |
 
-Every missed row stands in `signoff/pending` with its figure and reason; `doc/attempts.rst` keeps
-the attempts on them and `doc/failures.rst` the causes found. The corner crossings, run outside CI,
-are in `doc/crossings.rst`, the channel bench at ten times lower gmin and abstol in
-`doc/gmin_record.rst`, and the CPU time of each bench in `doc/cpu.rst`.
+Every missed row stands in `signoff/pending` with its figure and reason, beside three rows of the
+project's own (the preamp's time constant at two corner crossings, the band_high stretch row, and
+the CPU time of a 25 s run); `doc/attempts.rst` keeps the attempts on them and `doc/failures.rst`
+the causes found. The corner crossings, run outside CI, are in `doc/crossings.rst`, the channel
+bench at ten times lower gmin and abstol in `doc/gmin_record.rst`, the CPU time of each bench in
+`doc/cpu.rst`, the planted faults in `doc/faults.rst`, and the model's records and the THD sweep in
+`doc/model_records.rst` and `doc/records.rst`.
 
-`doc/function_typical.png`, drawn by `scripts/plot_function.py` through `make run` (here from the
-run above), shows the function bench at typical: the filter output at 0.3 mVp, and out at 0.3 mVp
-and at zero input, which settle 17.8 mV apart at 25 s. `doc/ota_bd_layout.png` shows the drawn
-ota_bd.
+The plots in `doc/` (`model_transfer.png`, `band.png`, `wakeup.png`, `function_typical.png`,
+`thd_2v0.png`, `ota_bd_layout.png`) are drawn by the scripts in `scripts/` through `make plots`,
+each from the run named in its caption.
 
 ## Using it
 
@@ -126,7 +129,7 @@ means that everything that failed is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: the whole channel at typical, 25 s at 0.3 mVp and at zero input, and its plot `doc/function_typical.png` (MAKE_RUN_TIME) |
+| `make run` | the main job: the whole channel at typical, 25 s at 0.3 mVp and at zero input, and its plot `doc/function_typical.png` (about 7 minutes here, 408 s in the sign-off run of the Results section) |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws `build/gds/ota_bd.gds` |
 | `make plots RUN=DIR LABEL=TEXT` | redraws every plot and generated table of the datasheet from the `spec` folder of a run |
