@@ -96,3 +96,65 @@ channel bench runs them). agreement_pct is the largest of the three differences 
 transistor value. The model leaves out noise for this comparison, because the transients are
 silent. It also writes its parameters and the transistor points to ``model.json`` in the bench's
 folder, which ``make model-records`` reads.
+
+Results
+-------
+
+From the model bench in ``signoff run signoff/fangm.toml`` at commit 92742ac (model on the
+schematic with ota_bd from its extracted layout; the transistor figures are the bench's own 25 s
+runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - out less zero input at 0.1 mVp, transistors / model (mV)
+     - 5.891 / 5.941
+     - 4.985 / 5.059
+     - 6.480 / 6.603
+   * - the same at 0.3 mVp
+     - 17.739 / 17.918
+     - 15.069 / 15.263
+     - 19.522 / 19.917
+   * - the same at 0.95 mVp
+     - 55.451 / 56.844
+     - 47.254 / 48.430
+     - 60.816 / 63.188
+   * - agreement_pct (worst of the three)
+     - 2.51
+     - 2.49
+     - 3.90
+   * - filter amplitude at 0.95 mVp, transistors / model (mV)
+     - 88.89 / 90.60
+     - 77.40 / 78.70
+     - 97.26 / 100.45
+   * - zero-input level of out above vref, transistors / model (mV)
+     - 33.06 / 32.91
+     - 25.84 / 25.68
+     - 38.54 / 38.42
+   * - rise of the zero-input level by rectified noise, model only (mV)
+     - 0.20
+     - 0.17
+     - 0.26
+   * - loop gain of the preamp at 10 Hz
+     - 8.6
+     - 7.0
+     - 8.8
+   * - band edges in operation, model (Hz)
+     - 0.50, 15.8
+     - 0.36, 11.8
+     - 0.66, 20.2
+   * - misfit of the preamp / bandpass / coupling fits (dB rms)
+     - 0.009 / 0.028 / 0.015
+     - 0.008 / 0.034 / 0.020
+     - 0.378 / 0.017 / 0.012
+
+The model reads high at 0.95 mVp, mostly because the filter compresses by 1.3 to 3.3 % at that
+level and the model is linear up to the rectifier's full scale. At fast_hot the preamp's response
+below 0.2 Hz is not first order, as the pseudo-resistor string leaks into its wells at 70 C
+(``doc/failures.rst``), so the fit leaves 0.11 dB of extra gain in the band. The noise the model
+puts at the filter output (304 / 262 / 398 uVrms) lies within 3.3 % of what ``.noise`` integrates
+there at rest (294 / 254 / 394 uVrms).
