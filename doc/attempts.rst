@@ -86,8 +86,8 @@ a large tone (``doc/failures.rst``, crossover kick at large signal): the filter 
 0.7 to 0.85 mV at each crossing, which puts mostly third harmonic on it. The specification's own
 row on THD, ``thd_2v0`` on the whole channel, is met at every point.
 
-crossing_preamp_tau (missed, three attempts)
---------------------------------------------
+crossings:preamp_tau:slow_hot (missed, three attempts)
+-----------------------------------------------------
 The preamp's feedback time constant with Cf reads 4.49 s settled and 3.32 s right after release at
 the slow_hot crossing (ss, 2.0 V, 70 C, passives high), and 1.05 s after release at
 fast_hot_low_supply, against 1 to 3 s (``doc/crossings.rst``). The largest figure over the corners

@@ -52,7 +52,7 @@ integrate with gear at reltol 1e-4 (``benches/host.spice``).
 A 25 s run of the whole channel takes about 115 to 135 s at zero input and 230 to 270 s with a
 tone, so the ``channel`` (three runs) and ``function`` (two runs) benches exceed the 4 CPU minutes
 planned for a bench; ``wakeup`` (one run) is within it. That stands in ``signoff/pending`` as
-``cpu_time_25s``.
+``cpu:tone_run_25s`` (so named since; the zero-input runs are cheaper now, as below).
 
 That ``signoff run`` took 1530 s (25.5 minutes) of wall time and 168 CPU minutes (user and system).
 The channel bench at typical and slow_cold sets its length. Earlier runs of the same configuration

@@ -118,7 +118,7 @@ earlier figures were 3.39 / 5.23 / 3.96 / 5.76 / 3.51 s and -0.055 / -0.063 / -0
 
 Every block works at every crossing. The preamp's feedback time constant leaves its window at
 slow_hot: slow silicon at 2.0 V with the passives high and 70 C gives 4.5 s settled, where the corner
-runs read 1.96 / 2.63 / 1.24 s. The case is listed in ``signoff/pending`` as ``crossing_preamp_tau``.
+runs read 1.96 / 2.63 / 1.24 s. The case is listed in ``signoff/pending`` as ``crossings:preamp_tau:slow_hot``.
 
 The rectifier's ``rectifier_dc`` was run at the same five crossings once its cell had settled, at
 commit 52dd41a, as ``signoff sim benches/crossings.toml rectifier_dc --corner NAME``:

@@ -6,7 +6,7 @@ cases by hand from the kit's model files. A second reading of the plan added cas
 finding below names the failing case, its severity, the fix taken into the design and the test or run
 that covers it. Status gives the latest figure and whether the finding is closed or still open.
 Unless a status names another run, its figures come from ``signoff run signoff/fangm.toml`` at commit
-52dd41a, on the schematic with ota_bd from its extracted layout; the mismatch figures of finding 4
+92742ac, on the schematic with ota_bd from its extracted layout; the mismatch figures of finding 4
 come from the model fed by block benches.
 
 .. list-table::
@@ -24,13 +24,13 @@ come from the model fed by block benches.
      - blocker
      - No reverse-biased junction on the coupling node; isolated p-well rst switch and pseudo-resistor at vref
      - ``rectifier_coupling`` block bench at fast_hot; ``average_0p1`` and ``wakeup_average`` at fast_hot
-     - Closed: the coupling node sits -0.039 / -0.061 / -0.027 mV from vref at 70 C at typical / slow_cold / fast_hot after 25 s at rest (row ``coupling_offset_70c``); ``average_0p1`` reads -3.4 / -6.1 / -3.0 % at typical / slow_cold / fast_hot and ``wakeup_average`` -0.07 / +0.15 / -0.19 mV
+     - Closed: the coupling node sits -0.039 / -0.061 / -0.027 mV from vref at 70 C at typical / slow_cold / fast_hot after 25 s at rest (row ``coupling_offset_70c``); ``average_0p1`` reads -3.4 / -6.1 / -3.0 % at typical / slow_cold / fast_hot and ``wakeup_average`` -0.07 / +0.18 / -0.19 mV
    * - 2
      - Averager leakage against picoampere branches drifts out by 5 to 6 mV (fast_hot, no input)
      - major
      - Cavg 150 pF with 30 pS; divided branches in PMOS; precharge switch as a T whose junction sees out
      - ``averager_offset`` block bench at fast_hot in both modes; ``wakeup_average`` at fast_hot
-     - Closed: the normal-mode level moves -0.138 / -0.109 / -0.133 mV against fast mode at 70 C at typical / slow_cold / fast_hot, with the block driven by the rectifier at rest (row ``averager_leakage_70c``, ``signoff sim`` of ``averager_offset`` after its change), and ``wakeup_average`` reads -0.07 / +0.15 / -0.19 mV
+     - Closed: the normal-mode level moves -0.138 / -0.109 / -0.133 mV against fast mode at 70 C at typical / slow_cold / fast_hot, with the block driven by the rectifier at rest (row ``averager_leakage_70c``), and ``wakeup_average`` reads -0.07 / +0.18 / -0.19 mV
    * - 3
      - Preamp unstable in unity feedback during precharge
      - blocker
@@ -42,7 +42,7 @@ come from the model fed by block benches.
      - major
      - Systematic offset of 0.1 mV or less; about 3000 um2 per input device
      - ``rectifier_dc`` block bench at each corner; ``average_0p1_mismatch`` (model)
-     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over 30 mismatch samples the model gives -14.8 to 2.1 % at 0.1 mVp and -4.2 to 5.1 % at 0.95 mVp (``signoff sim`` of ``mismatch`` after the ``averager_offset`` change)
+     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over 30 mismatch samples the model gives -14.8 to 2.1 % at 0.1 mVp and -4.2 to 5.1 % at 0.95 mVp 
    * - 5
      - Preamp DC error at 70 C breaks THD
      - major
@@ -54,7 +54,7 @@ come from the model fed by block benches.
      - blocker
      - vcm reaches the preamp through a 20 pF pseudo-resistor low-pass, bypassed during rst; capacitor nodes precharge from vref
      - ``input_noise`` with bias_ref in the ``.noise`` run; ``wakeup_filter`` at slow_cold
-     - Closed: 2.23 uVrms at typical from ``.noise`` on the whole channel with bias_ref; ``wakeup_filter`` reads 3.44 / 1.83 / 3.18 mV at typical / slow_cold / fast_hot
+     - Closed: 2.23 uVrms at typical from ``.noise`` on the whole channel with bias_ref; ``wakeup_filter`` reads 3.47 / 1.82 / 3.15 mV at typical / slow_cold / fast_hot
    * - 7
      - Start-up fights the power-down clamps
      - blocker
@@ -84,19 +84,19 @@ come from the model fed by block benches.
      - major
      - Feedback pseudo-resistor biased for a time constant of 1 to 3 s with Cf at every corner
      - ``preamp_ac`` block bench prints the time constant; ``thd`` releases with the signal present
-     - Closed at the corners: 1.96 / 2.63 / 1.24 s settled and 1.87 / 2.71 / 1.16 s after release (rows ``preamp_feedback_tau``, ``_release``). Open at the slow_hot crossing: 4.49 s (``crossing_preamp_tau`` in ``signoff/pending``)
+     - Closed at the corners: 1.96 / 2.63 / 1.24 s settled and 1.87 / 2.71 / 1.16 s after release (rows ``preamp_feedback_tau``, ``_release``). Open at the slow_hot crossing: 4.49 s, after three attempts that each missed another preamp row (``crossings:preamp_tau:slow_hot`` in ``signoff/pending``, ``doc/attempts.rst``)
    * - 12
      - Untrimmed offset can take out below vref, outside the range given to the ADC
      - major
      - A fixed pedestal current into Rout holds zero-input out about 10 mV above vref
      - ``rectifier_dc`` prints the pedestal; ``channel`` prints the zero-input level at each corner
-     - Closed: over 30 mismatch samples zero-input out sits 3.2 to 54.2 mV above vref (row ``mismatch_zero_level``, model, same ``mismatch`` run), with a 30 mV pedestal
+     - Closed: over 30 mismatch samples zero-input out sits 3.2 to 54.2 mV above vref (row ``mismatch_zero_level``, model), with a 30 mV pedestal
    * - 13
      - Precharging Cavg by following in fast mode can't finish in 20 ms
      - blocker
      - rst ties Cavg to the averager's own input, which Rout holds at the zero-input level
      - ``wakeup_average`` from power-up at every corner; ``averager_wakeup`` block bench
-     - Closed: block drift -0.08 / +0.14 / -0.18 mV (``averager_wakeup``); whole channel -0.07 / +0.15 / -0.19 mV (``wakeup_average``) at typical / slow_cold / fast_hot
+     - Closed: block drift -0.08 / +0.14 / -0.18 mV (``averager_wakeup``); whole channel -0.07 / +0.18 / -0.19 mV (``wakeup_average``) at typical / slow_cold / fast_hot
    * - 14
      - The averager's divider can sink only 54 times its replica current
      - blocker
