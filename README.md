@@ -138,7 +138,9 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make block BENCH=NAME CORNER=C` | one design deck of `benches/blocks.toml` |
 | `make gmin-record` | the channel bench at typical with gmin and abstol ten times lower (`doc/gmin_record.rst`) |
 
-`.ci/run` installs the Python packages and calls `make test`. The other design configurations
+`.ci/run` installs the Python packages and calls `make test`. The sign-off run of the Results
+section took 33 minutes on this machine (8 cores), so CI, which adds pytest, the netlists and
+`signoff/ota_bd.toml`, runs longer than the 30 minutes it aims at (`doc/cpu.rst`). The other design configurations
 (`benches/preamp.toml`, `benches/rectifier.toml`, `benches/crossings.toml`) run with
 `signoff sim CONFIG BENCH --corner C`.
 
