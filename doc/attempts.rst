@@ -395,3 +395,9 @@ signoff/fangm.toml model --corner C`` at 4845f85). In operation the upper edge i
 over the stretch window at fast_hot, not 4 Hz. No attempt was made on the filter, because the
 binding rows that depend on the band (gain_8hz, the averaged-output rows) are met with margin at
 every corner.
+
+The row as measured, at rest, is out of reach of any change that scales the filter's g over C.
+Its upper edge spans 24.1 / 13.2 = 1.83 over the corners, and the window spans 20 / 11 = 1.82, so
+no centring fits both ends. It would take a filter whose transconductance tracks the MIM
+capacitance over the corners more closely. In operation the span is 20.2 / 11.8 = 1.71, which a
+scale of about 0.97 on g over C would bring inside the window.
