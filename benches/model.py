@@ -47,6 +47,7 @@ SMALL_SIGNAL = "\n".join(
        "ac dec 20 0.02 200"]
     + [f"let {name}_re = real(v({node}))\nlet {name}_im = imag(v({node}))" for name, node in NODES.items()]
     + ["wrdata {folder}/model_ac_@GMIN@.dat " + " ".join(f"{name}_re {name}_im" for name in NODES)])
+
 # BANDPASS AND COUPLING IN OPERATION
 # The rectifier's input loads C1 and the coupling node differently at rest and while it rectifies:
 # the filter's gain at 8 Hz read 0.76 dB lower in a transient than on the operating point at rest,
@@ -54,7 +55,7 @@ SMALL_SIGNAL = "\n".join(
 # fitted to a multitone transient at the piezo, injected as the Norton current of the piezo
 # (its capacitance to a grounded source node, which the host's vpiezo holds at zero), and read over
 # 2 s of whole cycles after 1 s of settling. Schroeder phases keep the crest factor low, so the
-# filter output peaks near 30 mV, inside the range of the 0.1 to 0.95 mVp tones.
+# filter output swings 34 to 39 mV about its mean, inside the range of the 0.1 to 0.95 mVp tones.
 TONES_HZ = [0.5, 1, 2, 3.5, 5, 7, 10, 14, 20, 28.5, 40]
 TONE_MVP = 0.06
 WINDOW_S = (1.021, 3.021)
