@@ -107,10 +107,13 @@ unchanged. It is not committed. The check took 318 s of wall time:
 In a whole run the clean items come from that run's own spec check, so the three fangm faults add
 about 170 s of one core to it.
 
+The whole ``signoff run signoff/fangm.toml`` at commit 92742ac caught all three fangm faults
+(``faults``, 3 of 3 items, 52 s), and ``signoff run signoff/ota_bd.toml`` at the same commit caught
+``tail_wrong_side`` (1 of 1).
+
 Not run:
 
-- a whole ``signoff run`` with the faults, and ``signoff run signoff/fangm.toml --only faults``
-  to its end
+- ``signoff run signoff/fangm.toml --only faults`` to its end
 - the rows that the faults do not aim at (``mismatch``, ``channel``) on the faulted copies
 - the new rows at the crossings of ``benches/crossings.toml`` and under mismatch
 - DRC on the faulted layout
