@@ -363,3 +363,6 @@ typical took 408 s and ``wakeup`` 108 s. The model bench's zero-input runs took 
 cores on the machine. Together with pytest, the netlists and ``signoff run
 signoff/ota_bd.toml``, CI therefore runs over the 30 minutes it aims at; the tone runs, set by the
 rectifier's crossovers, are the cost (``cpu:tone_run_25s`` in ``signoff/pending``).
+
+``.ci/run`` on a clean clone at commit 25b65a1, with an empty HOME, took 35.3 minutes of wall time
+and 251 CPU minutes, and passed.
