@@ -12,7 +12,7 @@ Features:
 - capacitive-feedback preamp, 41 dB, with a pseudo-resistor feedback corner near 0.08 Hz
 - Gm-C bandpass of four bulk-degenerated transconductors (ota_bd, drawn and extracted)
 - current-mode full-wave rectifier with a dead zone of tens of microvolts
-- Gm-C averager with a 5 s time constant, a fast mode for wake-up, and an output buffer for a 10 pF ADC input
+- Gm-C averager with a 5 s time constant, a fast mode for wake-up, and an output buffer for a static load of 10 pF
 - beta-multiplier reference with start-up, and a power-down pin
 - g5v0d10v5 devices, res_xhigh_po resistors and MIM capacitors only, 2.0 to 3.2 V, 0 to 70 C
 
@@ -55,11 +55,11 @@ Pins
    * - out
      - analog output
      - vref + pedestal + 0 to 80 mV
-     - averaged output, drives the ADC input (10 pF)
+     - averaged output, drives a static 10 pF
    * - vref
      - analog output
      - about 0.6 V
-     - zero level of out, for a pseudo-differential ADC
+     - zero level of out, no load beyond its wiring
    * - pd
      - digital input
      - 0 or vdd
@@ -99,14 +99,34 @@ Operating conditions
      - 2.7 mV/g behind 550 pF
      -
      -
-   * - Load on out
+   * - Load on out, static
      -
      - 10
      -
      - pF
+   * - Load on vref
+     -
+     -
+     - wiring only
+     -
 
 The three sign-off corners are typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and
 capacitors high) and fast_hot (ff, 3.2 V, 70 C, resistors and capacitors low).
+
+Every figure here is taken with a static 10 pF on out and nothing on vref. An ADC that samples out
+onto a capacitor takes charge that the output buffer restores only slowly, so a sampling input needs
+a buffer or an acquisition time shown to settle. In one-off runs of the channel at zero input, 2 s
+after release, a 2 pF sampling capacitor discharged to vss and connected through 1 kOhm for 1 ms
+left out 3.5 mV low at typical and 9.3 mV low at slow_cold, against the 6 mV or so that 0.1 mVp
+adds. With 10 ms of acquisition it settled within 0.001 mV.
+
+vref is also the reference of the filter, the rectifier and the averager, and its buffer is
+compensated for the wiring alone. With 10 pF on vref, the buffer's loop phase margin in run mode
+fell to 22.5 deg at typical, 26.5 deg at slow_cold and 18.7 deg at fast_hot, against 47.6 deg or
+more unloaded (one-off loop runs). An ADC input on vref therefore needs a buffer of its own.
+
+The one-off runs in this datasheet were made on the transistor schematics with ota_bd from its
+extraction, and no bench of the project repeats them.
 
 Electrical characteristics
 --------------------------
@@ -125,6 +145,17 @@ conditions say so). Typ is the typical corner; THD gives its value at 0 C and at
 the averaged output are its level 25 s after release, less the zero-input level, against 2/pi of
 the measured filter amplitude.
 
+The mismatch rows give the model's range over its 30 samples, fed by the rectifier's DC bench and
+the averager's offset bench, and are not the spread of the part. The model leaves out the filter's
+offset. The precharge holds the filter output at vref, so at release the output moves to its own
+level (about 31 mV rms over 32 samples) and steps the coupling node, which takes 15 to 20 s to
+return. While the coupling node sits further from vref than the tone's amplitude, the rectifier
+sees no zero crossing and the averaged output lags. The rectifier's offset on a transistor sample
+can also exceed those of the model's draws. One-off runs of the whole channel under mismatch at
+0.1 mVp read -6.6 to -23.3 % over 17 samples (11 in seed order and 6 picked for a large filter
+offset), five of them below the model's range and every one within the 25 % limit. No bench of
+the project runs the whole channel under mismatch.
+
 Modes and wake-up
 -----------------
 
@@ -142,7 +173,7 @@ Modes and wake-up
    * - 0
      - 1
      - 1
-     - precharge: preamp, filter, coupling node and averager held at their zero-input levels
+     - precharge: preamp in unity feedback, filter outputs and coupling node at vref, Cavg at the averager's input
    * - 0
      - 0
      - 1
@@ -155,12 +186,20 @@ Modes and wake-up
 The host wakes the channel as follows:
 
 1. Lower pd with rst and fast high. The reference starts within 5 ms.
-2. Hold rst and fast high for 20 ms, so every stage settles at its zero-input level.
-3. Lower rst and fast together (release). The filter output steps by less than 5 mV, and out
-   drifts by less than 3 mV over the next 25 s with no input.
-4. Read out less vref after the averager has settled (25 s or more after release, or after a step
-   in activity). A fixed pedestal of about 30 mV keeps out above vref at zero input under
-   mismatch, so the ADC can use a unipolar range, and the host subtracts its zero-input reading.
+2. Hold rst and fast high for 20 ms, so every stage settles at its precharge level.
+3. Lower rst and fast together (release). At the sign-off corners without mismatch, the filter
+   output lies within 5 mV of its settled value 50 ms after release, and out drifts by less than
+   3 mV over the next 25 s with no input (3.47 and 0.19 mV worst). On a mismatched part the filter
+   output and out settle to their own offsets over the first 25 s after release (up to 121 mV and
+   22.6 mV over 32 samples in one-off runs), so out is read only after that.
+4. Read out less vref 25 s or more after release, or after a step in activity. A pedestal keeps
+   out above vref at zero input under mismatch, so the ADC can use a unipolar range. The pedestal
+   depends on corner, supply and temperature. It reads 25.5 / 33.5 / 40.0 mV at slow_cold /
+   typical / fast_hot on the rectifier's block bench, and in one-off runs at typical the
+   zero-input level moved by about 6.4 mV/V of supply and 68 uV/K. The host takes its zero-input
+   reading at the supply and temperature at which it reads out, and subtracts it. At 0.1 mVp the
+   averaged output is about 6 mV, and a zero-input reading taken 0.15 V away shifts it by about
+   16 %.
 
 Typical performance curves
 --------------------------
@@ -188,8 +227,8 @@ zero crossing) dominates, and above 1 mVp the filter compresses.
 
 .. image:: thd_2v0.png
 
-Wake-up with no input: filter output and out less vref after release at the three corners. A
-spike of about 6 mV on bp and 8 mV on out lasts about 20 us as rst falls.
+Wake-up with no input: filter output and out less vref after release at the three corners,
+without mismatch. A spike of about 6 mV on bp and 8 mV on out lasts about 20 us as rst falls.
 
 .. image:: wakeup.png
 

@@ -42,7 +42,7 @@ come from the model fed by block benches.
      - major
      - Systematic offset of 0.1 mV or less; about 3000 um2 per input device
      - ``rectifier_dc`` block bench at each corner; ``average_0p1_mismatch`` (model)
-     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over 30 mismatch samples the model gives -14.8 to 2.1 % at 0.1 mVp and -4.2 to 5.1 % at 0.95 mVp 
+     - Closed on the schematic: +0.048 / +0.045 / +0.054 mV systematic at typical / slow_cold / fast_hot (row ``rectifier_offset``); over its 30 mismatch samples the model, which leaves out the filter's offset, gives -14.8 to 2.1 % at 0.1 mVp and -4.2 to 5.1 % at 0.95 mVp, and one-off whole-channel runs under mismatch read down to -23.3 % at 0.1 mVp (``doc/datasheet.rst``)
    * - 5
      - Preamp DC error at 70 C breaks THD
      - major
@@ -127,3 +127,9 @@ come from the model fed by block benches.
      - A coupling pseudo-resistor whose gate follows half the signal through a replica on the midpoint of Rin
      - ``coupling_shift_0p1``, ``coupling_shift_0p95`` on the rectifier block bench; coupling node saved in the channel benches
      - Closed: +0.006 / -0.013 / +0.013 mV at 9.4 mVp and +0.343 / +0.097 / +0.040 mV at 89 mVp at typical / slow_cold / fast_hot on the block bench; the whole channel's coupling node is saved and printed by ``channel``
+   * - 19
+     - Model's mismatch range, wake-up and pedestal read as the part's; loads on out and vref unstated
+     - major
+     - Datasheet and README give the conditions and loads
+     - One-off whole-channel runs under mismatch
+     - Documents mended; no bench runs the channel under mismatch

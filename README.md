@@ -32,16 +32,19 @@ currents stay well above junction leakage at 70 C.
 | vdd | supply | 2.0 to 3.2 V | cell supply, 2.8 V typical |
 | vss | ground | 0 V | substrate and ground |
 | inp | analog in | about 0 V DC | one piezo terminal, the other goes to vss |
-| out | analog out | vref + pedestal + 0 to 80 mV | averaged output, buffered, drives the ADC (10 pF) |
-| vref | analog out | about 0.6 V (PTAT) | zero level of out, for a pseudo-differential ADC |
+| out | analog out | vref + pedestal + 0 to 80 mV | averaged output, buffered for a static 10 pF (a sampling ADC input needs a buffer) |
+| vref | analog out | about 0.6 V (PTAT) | zero level of out and reference of the channel, for no load beyond its wiring (an ADC input on vref needs a buffer) |
 | pd | digital in | 0 or vdd | power-down when high |
 | rst | digital in | 0 or vdd | precharge of preamp, filter, coupling node and averager when high |
 | fast | digital in | 0 or vdd | averager current division removed when high |
 
-The host lowers pd, holds rst and fast high for 20 ms, then lowers both together (release). A fixed
-pedestal of about 30 mV (25.5 / 33.5 / 40.0 mV at slow_cold / typical / fast_hot, rectifier block
-bench in the run of the Results section, schematic) holds the zero-input level of out above vref even under mismatch, so the ADC can use a
-unipolar range; the pedestal cancels in every figure taken less the zero-input value.
+The host lowers pd, holds rst and fast high for 20 ms, then lowers both together (release), and
+reads out 25 s or more after release. A pedestal holds the zero-input level of out above vref
+even under mismatch, so the ADC can use a unipolar range. The pedestal depends on corner, supply
+and temperature (25.5 / 33.5 / 40.0 mV at slow_cold / typical / fast_hot, rectifier block bench in
+the run of the Results section, schematic), so the host takes its zero-input reading at the supply
+and temperature at which it reads out and subtracts it. The datasheet (`doc/datasheet.rst`) gives
+the wake-up sequence, the loads on out and vref, and the supply and temperature dependence.
 
 ## Results
 
@@ -54,7 +57,9 @@ typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and capacitors h
 `build/sim` restores. Band and noise come from `.ac` and `.noise` on the whole channel at an
 operating point solved by Newton down to gmin 1.5e-16 / 2.1e-16 / 1e-17 (typical / slow_cold /
 fast_hot; the configured gmin is 1e-17). The mismatch rows come from the model's equations fed by
-30 fixed-seed samples of short block benches, and the model row from the behavioural model fitted
+30 fixed-seed samples of short block benches, which leave out the filter's offset, so they give the
+model's range and not the part's (the datasheet gives one-off whole-channel runs under mismatch
+that read lower). The model row comes from the behavioural model fitted
 at each corner (`doc/model.rst`); every other figure is the schematic's. The supply current at
 slow_cold and fast_hot comes from `signoff sim signoff/fangm.toml supply --corner C` at the same
 commit, as the row itself is set at typical. `signoff run signoff/ota_bd.toml` at the same commit
@@ -73,8 +78,8 @@ datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 | Whole channel at 0.3 mVp (function) | within 15 % | -2.5 % | | | met |
 | Averaged output under mismatch, 0.1 mVp (model, 30 samples) | within 25 % | -14.8 to +2.1 % | | | met |
 | Averaged output under mismatch, 0.95 mVp (model, 30 samples) | within 15 % | -4.2 to +5.1 % | | | met |
-| Wake-up, filter output 50 ms after release | within 5 mV | 3.47 | 1.82 | 3.15 | met |
-| Wake-up, averaged output drift over 25 s | within 3 mV | -0.07 | +0.18 | -0.19 | met |
+| Wake-up without mismatch, filter output 50 ms after release | within 5 mV | 3.47 | 1.82 | 3.15 | met |
+| Wake-up without mismatch, averaged output drift over 25 s | within 3 mV | -0.07 | +0.18 | -0.19 | met |
 | Preamp phase margin (worse of run and precharge) | at least 45 deg | 78.7 | 82.4 | 70.0 | met |
 | Rectifier phase margin (worst over its current) | at least 45 deg | 56.5 | 62.2 | 54.8 | met |
 | Averager phase margin (normal, fast and dump) | at least 45 deg | 90.1 | 90.1 | 90.1 | met |
