@@ -113,9 +113,9 @@ Operating conditions
 The three sign-off corners are typical (tt, 2.8 V, 27 C), slow_cold (ss, 2.0 V, 0 C, resistors and
 capacitors high) and fast_hot (ff, 3.2 V, 70 C, resistors and capacitors low).
 
-Every figure here is taken with a static 10 pF on out and nothing on vref. An ADC that samples out
-onto a capacitor takes charge that the output buffer restores only slowly, so a sampling input needs
-a buffer or an acquisition time shown to settle. In one-off runs of the channel at zero input, 2 s
+Every figure of the characteristics table is taken with a static 10 pF on out and nothing on
+vref. An ADC that samples out onto a capacitor takes charge that the output buffer restores only
+slowly, so a sampling input needs a buffer or an acquisition time shown to settle. In one-off runs of the channel at zero input, 2 s
 after release, a 2 pF sampling capacitor discharged to vss and connected through 1 kOhm for 1 ms
 left out 3.5 mV low at typical and 9.3 mV low at slow_cold, against the 6 mV or so that 0.1 mVp
 adds. With 10 ms of acquisition it settled within 0.001 mV.

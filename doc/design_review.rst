@@ -78,7 +78,7 @@ come from the model fed by block benches.
      - major
      - Coupling pseudo-resistor biased for a time constant of 2 to 5 s with Cc at every corner
      - ``rectifier_coupling`` block bench prints the time constant at each corner
-     - Closed: 3.26 / 3.60 / 3.36 s at typical / slow_cold / fast_hot with Cc of 20 pF (row ``coupling_time_constant``)
+     - Closed: 3.26 / 3.60 / 3.36 s at typical / slow_cold / fast_hot with Cc of 20 pF (row ``coupling_time_constant``). Under mismatch the step is larger, about 31 mV rms, and takes 15 to 20 s to return (row 19)
    * - 11
      - Release during motion leaves up to 105 mV of DC on the preamp output
      - major

@@ -33,7 +33,7 @@ currents stay well above junction leakage at 70 C.
 | vss | ground | 0 V | substrate and ground |
 | inp | analog in | about 0 V DC | one piezo terminal, the other goes to vss |
 | out | analog out | vref + pedestal + 0 to 80 mV | averaged output, buffered for a static 10 pF (a sampling ADC input needs a buffer) |
-| vref | analog out | about 0.6 V (PTAT) | zero level of out and reference of the channel, for no load beyond its wiring (an ADC input on vref needs a buffer) |
+| vref | analog out | about 0.6 V (PTAT) | zero level of out and reference of the channel, loaded by its wiring only (an ADC input on vref needs a buffer) |
 | pd | digital in | 0 or vdd | power-down when high |
 | rst | digital in | 0 or vdd | precharge of preamp, filter, coupling node and averager when high |
 | fast | digital in | 0 or vdd | averager current division removed when high |
